@@ -1,0 +1,52 @@
+# Aniro build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bias_core sensor_bias sensor_mirror comparator_hi comparator_lo ramp_latch
+OSC_LEAVES := sensor_mirror comparator_hi comparator_lo ramp_latch
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/osc_core.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= convert
+CORNER ?= tt
+
+.PHONY: all netlists test pytest signoff bench demo clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# netlist each leaf as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# oscillator core: its leaves and the SPICE level above them, in one file
+build/xschem/osc_core.spice: $(OSC_LEAVES:%=build/xschem/%.spice) spice/osc_core.spice
+	cat $^ > $@
+
+include logic.mk
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+
+# one bench at one corner while designing, e.g. make bench BENCH=wake CORNER=ss_cold
+bench: all
+	signoff sim signoff/aniro.toml $(BENCH) --corner $(CORNER)
+
+# whole circuit converting at typical
+demo: all
+	signoff sim signoff/aniro.toml convert --corner tt
+	signoff sim signoff/aniro.toml wake --corner tt
+
+clean:
+	rm -rf build

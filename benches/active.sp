@@ -1,0 +1,14 @@
+Aniro active current at 100 kOhm
+.include spice/aniro.spice
+.param rsense=100k vbias_value=0.5 release=5u
+.include benches/aniro_fixture.spice
+
+.control
+set num_threads=1
+save v(osc) i(vsupply) v(sense)
+tran 5n 125u
+set wr_singlescale
+set wr_vecnames
+wrdata active.txt v(osc) i(vsupply) v(sense)
+.endc
+.end

@@ -1,0 +1,29 @@
+* Aniro bench fixture
+
+* supply through 1 Ohm
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vground vssa 0 0
+
+* references through 10 kOhm with 100 pF
+vbias_source bias_source 0 {vbias_value}
+rbias bias_source vbias 10k
+cbias vbias vssa 100p
+vhigh_source high_source 0 1.16
+rhigh high_source vth_hi 10k
+chigh vth_hi vssa 100p
+vlow_source low_source 0 0.339
+rlow low_source vth_lo 10k
+clow vth_lo vssa 100p
+
+* power-down released at {release} with 2 ns edges through 100 Ohm
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+rpd pd_source pd 100
+
+* sensor as R parallel 5 pF
+rsensor sense vssa {rsense}
+csensor sense vssa 5p
+
+* macro and its output load
+xdut vdda vssa sense vbias vth_hi vth_lo pd osc aniro
+cload osc vssa 5f

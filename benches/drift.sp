@@ -1,0 +1,28 @@
+Aniro period drift at 1 MOhm
+.include spice/aniro.spice
+.param rsense=1meg vbias_value=0.5 release=5u
+.include benches/aniro_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osc)
+
+* run cold, at 27 C and hot
+option temp = -20
+tran 50n 700u
+wrdata tm20.txt v(osc)
+destroy all
+
+option temp = 27
+tran 50n 700u
+wrdata t27.txt v(osc)
+destroy all
+
+option temp = 85
+tran 50n 700u
+wrdata t85.txt v(osc)
+destroy all
+.endc
+.end

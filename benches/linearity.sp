@@ -1,0 +1,23 @@
+Aniro linearity from 10 kOhm to 10 MOhm
+.include spice/aniro.spice
+.param rsense=100k vbias_value=0.5 release=5u
+.include benches/aniro_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osc)
+
+* run 50 us past release, then three falling edges
+foreach resistance 10000 30000 100000 300000 1000000 3000000 10000000
+  alter rsensor = $resistance
+  let period = 0.197e-9 * $resistance
+  let stop = 60e-6 + 3.2 * period
+  let step = period / 4000
+  tran $&step $&stop
+  wrdata r{$resistance}.txt v(osc)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+Aniro range ends at 1 kOhm and 33 MOhm
+.include spice/aniro.spice
+.param rsense=100k vbias_value=0.5 release=5u
+.include benches/aniro_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(osc)
+
+* 1 kOhm at 50 mV
+alter rsensor = 1000
+alter vbias_source dc = 0.05
+tran 0.5n 70u
+wrdata r1k_50mv.txt v(osc)
+destroy all
+
+* 100 kOhm and 1 MOhm at 0.5 V
+alter vbias_source dc = 0.5
+alter rsensor = 100e3
+tran 5n 125u
+wrdata r100k.txt v(osc)
+destroy all
+
+alter rsensor = 1e6
+tran 50n 700u
+wrdata r1m.txt v(osc)
+destroy all
+
+* 33 MOhm, the longest run of the project
+alter rsensor = 33e6
+tran 1.6u 20.9m
+wrdata r33m.txt v(osc)
+destroy all
+.endc
+.end

@@ -1,0 +1,103 @@
+Sensor bias loop stability at six sensor points
+
+* The loop closes inside sensor_bias (OTA input and pass source share SENSE), so no
+* probe can be inserted from here. The OTA inputs are gates and SENSE is fed back at
+* unity gain, so the return ratio follows from the closed-loop response to VBIAS as
+* T = H / (1 - H), exact up to the OTA's common-mode gain.
+
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vpd pd 0 0
+vcap cap 0 0.75
+
+* point p1k: 1k Ohm at 0.05 V
+vref_p1k ref_p1k 0 dc 0.05 ac 1
+rref_p1k ref_p1k bias_p1k 10k
+cref_p1k bias_p1k 0 100p
+xbias_p1k vdda 0 pd nbias_p1k pbias_p1k bias_core
+xsensor_p1k vdda 0 pd bias_p1k sense_p1k drain_p1k mg_p1k nbias_p1k pbias_p1k sensor_bias
+xmirror_p1k vdda 0 pd drain_p1k mg_p1k cap 0 nbias_p1k pbias_p1k sensor_mirror
+rsensor_p1k sense_p1k 0 1k
+csensor_p1k sense_p1k 0 5p
+
+* point p10k: 10k Ohm at 0.5 V
+vref_p10k ref_p10k 0 dc 0.5 ac 1
+rref_p10k ref_p10k bias_p10k 10k
+cref_p10k bias_p10k 0 100p
+xbias_p10k vdda 0 pd nbias_p10k pbias_p10k bias_core
+xsensor_p10k vdda 0 pd bias_p10k sense_p10k drain_p10k mg_p10k nbias_p10k pbias_p10k sensor_bias
+xmirror_p10k vdda 0 pd drain_p10k mg_p10k cap 0 nbias_p10k pbias_p10k sensor_mirror
+rsensor_p10k sense_p10k 0 10k
+csensor_p10k sense_p10k 0 5p
+
+* point p100k: 100k Ohm at 0.5 V
+vref_p100k ref_p100k 0 dc 0.5 ac 1
+rref_p100k ref_p100k bias_p100k 10k
+cref_p100k bias_p100k 0 100p
+xbias_p100k vdda 0 pd nbias_p100k pbias_p100k bias_core
+xsensor_p100k vdda 0 pd bias_p100k sense_p100k drain_p100k mg_p100k nbias_p100k pbias_p100k sensor_bias
+xmirror_p100k vdda 0 pd drain_p100k mg_p100k cap 0 nbias_p100k pbias_p100k sensor_mirror
+rsensor_p100k sense_p100k 0 100k
+csensor_p100k sense_p100k 0 5p
+
+* point p1m: 1meg Ohm at 0.5 V
+vref_p1m ref_p1m 0 dc 0.5 ac 1
+rref_p1m ref_p1m bias_p1m 10k
+cref_p1m bias_p1m 0 100p
+xbias_p1m vdda 0 pd nbias_p1m pbias_p1m bias_core
+xsensor_p1m vdda 0 pd bias_p1m sense_p1m drain_p1m mg_p1m nbias_p1m pbias_p1m sensor_bias
+xmirror_p1m vdda 0 pd drain_p1m mg_p1m cap 0 nbias_p1m pbias_p1m sensor_mirror
+rsensor_p1m sense_p1m 0 1meg
+csensor_p1m sense_p1m 0 5p
+
+* point p10m: 10meg Ohm at 0.5 V
+vref_p10m ref_p10m 0 dc 0.5 ac 1
+rref_p10m ref_p10m bias_p10m 10k
+cref_p10m bias_p10m 0 100p
+xbias_p10m vdda 0 pd nbias_p10m pbias_p10m bias_core
+xsensor_p10m vdda 0 pd bias_p10m sense_p10m drain_p10m mg_p10m nbias_p10m pbias_p10m sensor_bias
+xmirror_p10m vdda 0 pd drain_p10m mg_p10m cap 0 nbias_p10m pbias_p10m sensor_mirror
+rsensor_p10m sense_p10m 0 10meg
+csensor_p10m sense_p10m 0 5p
+
+* point p33m: 33meg Ohm at 0.5 V
+vref_p33m ref_p33m 0 dc 0.5 ac 1
+rref_p33m ref_p33m bias_p33m 10k
+cref_p33m bias_p33m 0 100p
+xbias_p33m vdda 0 pd nbias_p33m pbias_p33m bias_core
+xsensor_p33m vdda 0 pd bias_p33m sense_p33m drain_p33m mg_p33m nbias_p33m pbias_p33m sensor_bias
+xmirror_p33m vdda 0 pd drain_p33m mg_p33m cap 0 nbias_p33m pbias_p33m sensor_mirror
+rsensor_p33m sense_p33m 0 33meg
+csensor_p33m sense_p33m 0 5p
+
+.control
+set num_threads=1
+echo "stability: operating point"
+op
+foreach point p1k p10k p100k p1m p10m p33m
+  let offset_$point = abs(v(sense_$point) - v(bias_$point))
+end
+
+echo "stability: ac sweep"
+ac dec 40 10 1g
+foreach point p1k p10k p100k p1m p10m p33m
+  let closed = v(sense_$point) / v(bias_$point)
+  let loop_gain = closed / (1 - closed)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_at_ugf find loop_phase at=ugf
+  let pm_deg = 180 + phase_at_ugf
+
+  * a loop that is not biased at its point has no margin to report
+  let offset = op1.offset_$point
+  if offset > 0.01
+    echo "stability: $point is not at its operating point"
+    let pm_deg = 0
+  end
+  echo "stability: point $point"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_hz_$point = $&ugf"
+end
+.endc
+.end

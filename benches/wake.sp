@@ -1,0 +1,14 @@
+Aniro wake-up at 100 kOhm
+.include spice/aniro.spice
+.param rsense=100k vbias_value=0.5 release=5u
+.include benches/aniro_fixture.spice
+
+.control
+set num_threads=1
+save v(osc)
+tran 5n 230u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(osc)
+.endc
+.end
