@@ -15,14 +15,22 @@ cbias_high bias_high 0 100p
 vbias_low bias_low_src 0 0.05
 rbias_low bias_low_src bias_low 10k
 cbias_low bias_low 0 100p
-vcap cap 0 0.75
+
+* thresholds through 10 kOhm with 100 pF, and the ramp node held mid-window
+vhigh_source high_source 0 1.16
+rhigh high_source vth_hi 10k
+chigh vth_hi 0 100p
+vlow_source low_source 0 0.339
+rlow low_source vth_lo 10k
+clow vth_lo 0 100p
 
 * case a: 10 kOhm, 0.5 V
 vsup_a sup_a 0 {vdd}
 rsup_a sup_a vdda_a 1
 xbias_a vdda 0 pd nbias_a pbias_a bias_core
 xsensor_a vdda_a 0 pd bias_high sense_a drain_a mg_a nbias_a pbias_a sensor_bias
-xmirror_a vdda 0 pd drain_a mg_a cap 0 nbias_a pbias_a sensor_mirror
+xcore_a vdda 0 pd drain_a mg_a vth_hi vth_lo osc_a nbias_a pbias_a osc_core
+vcap_a xcore_a.cap 0 0.75
 rsensor_a sense_a 0 10k
 csensor_a sense_a 0 5p
 
@@ -31,7 +39,8 @@ vsup_b sup_b 0 {vdd}
 rsup_b sup_b vdda_b 1
 xbias_b vdda 0 pd nbias_b pbias_b bias_core
 xsensor_b vdda_b 0 pd bias_high sense_b drain_b mg_b nbias_b pbias_b sensor_bias
-xmirror_b vdda 0 pd drain_b mg_b cap 0 nbias_b pbias_b sensor_mirror
+xcore_b vdda 0 pd drain_b mg_b vth_hi vth_lo osc_b nbias_b pbias_b osc_core
+vcap_b xcore_b.cap 0 0.75
 rsensor_b sense_b 0 100k
 csensor_b sense_b 0 5p
 
@@ -40,7 +49,8 @@ vsup_c sup_c 0 {vdd}
 rsup_c sup_c vdda_c 1
 xbias_c vdda 0 pd nbias_c pbias_c bias_core
 xsensor_c vdda_c 0 pd bias_low sense_c drain_c mg_c nbias_c pbias_c sensor_bias
-xmirror_c vdda 0 pd drain_c mg_c cap 0 nbias_c pbias_c sensor_mirror
+xcore_c vdda 0 pd drain_c mg_c vth_hi vth_lo osc_c nbias_c pbias_c osc_core
+vcap_c xcore_c.cap 0 0.75
 rsensor_c sense_c 0 10k
 csensor_c sense_c 0 5p
 

@@ -8,7 +8,14 @@ Sensor bias loop stability at six sensor points
 vsup sup 0 {vdd}
 rsup sup vdda 1
 vpd pd 0 0
-vcap cap 0 0.75
+
+* thresholds through 10 kOhm with 100 pF, and the ramp node held mid-window
+vhigh_source high_source 0 1.16
+rhigh high_source vth_hi 10k
+chigh vth_hi 0 100p
+vlow_source low_source 0 0.339
+rlow low_source vth_lo 10k
+clow vth_lo 0 100p
 
 * point p1k: 1k Ohm at 0.05 V
 vref_p1k ref_p1k 0 dc 0.05 ac 1
@@ -16,7 +23,8 @@ rref_p1k ref_p1k bias_p1k 10k
 cref_p1k bias_p1k 0 100p
 xbias_p1k vdda 0 pd nbias_p1k pbias_p1k bias_core
 xsensor_p1k vdda 0 pd bias_p1k sense_p1k drain_p1k mg_p1k nbias_p1k pbias_p1k sensor_bias
-xmirror_p1k vdda 0 pd drain_p1k mg_p1k cap 0 nbias_p1k pbias_p1k sensor_mirror
+xcore_p1k vdda 0 pd drain_p1k mg_p1k vth_hi vth_lo osc_p1k nbias_p1k pbias_p1k osc_core
+vcap_p1k xcore_p1k.cap 0 0.75
 rsensor_p1k sense_p1k 0 1k
 csensor_p1k sense_p1k 0 5p
 
@@ -26,7 +34,8 @@ rref_p10k ref_p10k bias_p10k 10k
 cref_p10k bias_p10k 0 100p
 xbias_p10k vdda 0 pd nbias_p10k pbias_p10k bias_core
 xsensor_p10k vdda 0 pd bias_p10k sense_p10k drain_p10k mg_p10k nbias_p10k pbias_p10k sensor_bias
-xmirror_p10k vdda 0 pd drain_p10k mg_p10k cap 0 nbias_p10k pbias_p10k sensor_mirror
+xcore_p10k vdda 0 pd drain_p10k mg_p10k vth_hi vth_lo osc_p10k nbias_p10k pbias_p10k osc_core
+vcap_p10k xcore_p10k.cap 0 0.75
 rsensor_p10k sense_p10k 0 10k
 csensor_p10k sense_p10k 0 5p
 
@@ -36,7 +45,8 @@ rref_p100k ref_p100k bias_p100k 10k
 cref_p100k bias_p100k 0 100p
 xbias_p100k vdda 0 pd nbias_p100k pbias_p100k bias_core
 xsensor_p100k vdda 0 pd bias_p100k sense_p100k drain_p100k mg_p100k nbias_p100k pbias_p100k sensor_bias
-xmirror_p100k vdda 0 pd drain_p100k mg_p100k cap 0 nbias_p100k pbias_p100k sensor_mirror
+xcore_p100k vdda 0 pd drain_p100k mg_p100k vth_hi vth_lo osc_p100k nbias_p100k pbias_p100k osc_core
+vcap_p100k xcore_p100k.cap 0 0.75
 rsensor_p100k sense_p100k 0 100k
 csensor_p100k sense_p100k 0 5p
 
@@ -46,7 +56,8 @@ rref_p1m ref_p1m bias_p1m 10k
 cref_p1m bias_p1m 0 100p
 xbias_p1m vdda 0 pd nbias_p1m pbias_p1m bias_core
 xsensor_p1m vdda 0 pd bias_p1m sense_p1m drain_p1m mg_p1m nbias_p1m pbias_p1m sensor_bias
-xmirror_p1m vdda 0 pd drain_p1m mg_p1m cap 0 nbias_p1m pbias_p1m sensor_mirror
+xcore_p1m vdda 0 pd drain_p1m mg_p1m vth_hi vth_lo osc_p1m nbias_p1m pbias_p1m osc_core
+vcap_p1m xcore_p1m.cap 0 0.75
 rsensor_p1m sense_p1m 0 1meg
 csensor_p1m sense_p1m 0 5p
 
@@ -56,7 +67,8 @@ rref_p10m ref_p10m bias_p10m 10k
 cref_p10m bias_p10m 0 100p
 xbias_p10m vdda 0 pd nbias_p10m pbias_p10m bias_core
 xsensor_p10m vdda 0 pd bias_p10m sense_p10m drain_p10m mg_p10m nbias_p10m pbias_p10m sensor_bias
-xmirror_p10m vdda 0 pd drain_p10m mg_p10m cap 0 nbias_p10m pbias_p10m sensor_mirror
+xcore_p10m vdda 0 pd drain_p10m mg_p10m vth_hi vth_lo osc_p10m nbias_p10m pbias_p10m osc_core
+vcap_p10m xcore_p10m.cap 0 0.75
 rsensor_p10m sense_p10m 0 10meg
 csensor_p10m sense_p10m 0 5p
 
@@ -66,7 +78,8 @@ rref_p33m ref_p33m bias_p33m 10k
 cref_p33m bias_p33m 0 100p
 xbias_p33m vdda 0 pd nbias_p33m pbias_p33m bias_core
 xsensor_p33m vdda 0 pd bias_p33m sense_p33m drain_p33m mg_p33m nbias_p33m pbias_p33m sensor_bias
-xmirror_p33m vdda 0 pd drain_p33m mg_p33m cap 0 nbias_p33m pbias_p33m sensor_mirror
+xcore_p33m vdda 0 pd drain_p33m mg_p33m vth_hi vth_lo osc_p33m nbias_p33m pbias_p33m osc_core
+vcap_p33m xcore_p33m.cap 0 0.75
 rsensor_p33m sense_p33m 0 33meg
 csensor_p33m sense_p33m 0 5p
 

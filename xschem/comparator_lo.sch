@@ -156,7 +156,7 @@ C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=PD}
 C {lab_pin.sym} 1420 530 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 1420 500 0 1 {name=l64 lab=VSSA}
 T {power-down clamp, holds OUT low} 1470 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M17 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M17 W=2.0 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -164,8 +164,8 @@ C {lab_pin.sym} 1720 -330 0 1 {name=l65 lab=VDDA}
 C {lab_pin.sym} 1680 -300 0 0 {name=l66 lab=N5}
 C {lab_pin.sym} 1720 -270 0 1 {name=l67 lab=N6}
 C {lab_pin.sym} 1720 -300 0 1 {name=l68 lab=VDDA}
-T {first inverter, copy of M8} 1770 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M18 W=0.42 L=8 nf=1 mult=1
+T {first inverter, four times M8} 1770 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M18 W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

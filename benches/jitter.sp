@@ -1,0 +1,143 @@
+Aniro period jitter at 1 MOhm from .noise
+
+.param rsense=1meg vbias_value=0.5 cap_mid=0.75
+
+* supply through 1 Ohm, power-down released
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vground vssa 0 0
+vpd pd_source 0 0
+rpd pd_source pd 100
+ehalf half vssa vdda vssa 0.5
+
+* references through 10 kOhm with 100 pF
+vbias_source bias_source 0 dc {vbias_value} ac 0
+rbias bias_source vbias 10k
+cbias vbias vssa 100p
+vhigh_source high_source 0 1.16
+rhigh high_source vth_hi 10k
+chigh vth_hi vssa 100p
+vlow_source low_source 0 0.339
+rlow low_source vth_lo 10k
+clow vth_lo vssa 100p
+
+* sensor loop and oscillator core with CAP held at mid-ramp
+xbias_path vdda vssa pd nbias_path pbias_path bias_core
+xsensor vdda vssa pd vbias sense drain mg nbias_path pbias_path sensor_bias
+rsensor sense vssa {rsense}
+csensor sense vssa 5p
+xosc vdda vssa pd drain mg hold_high hold_low osc nbias_path pbias_path osc_core
+cosc osc vssa 5f
+vhold xosc.cap vssa dc {cap_mid} ac 1
+
+* wire estimates between blocks
+cw_drain drain vssa 20f
+cw_mg mg vssa 20f
+cw_nbias nbias_path vssa 30f
+cw_pbias pbias_path vssa 30f
+cw_sense sense vssa 10f
+
+* Hold the latch in the charge state (both thresholds above CAP) and run the sink into a 0 V source at
+* SINK_S. A closed switch there would add its own channel noise straight into the measured current.
+vhold_high hold_high vssa 1.3
+vhold_low hold_low vssa 0.9
+vsink xosc.sink_s vssa 0
+
+* currents as volts at 1 V/A
+hcharge_hold charge_hold 0 vhold 1
+hcharge charge_current charge_hold vsink 1
+hsink sink_current 0 vsink 1
+hdown down_current 0 vhold -1
+
+* A loop through a 1e12 H choke sets each CAP so that the comparator output rests at half supply, and
+* opens above a microhertz. Noise is read at the first-stage output N2, because the later stages switch
+* during a real crossing and do not filter it.
+
+* high comparator at its trip point
+xbias_high vdda vssa pd nbias_high pbias_high bias_core
+xosc_high vdda vssa pd drain_high drain_high vth_hi vth_lo osc_high nbias_high pbias_high osc_core
+cosc_high osc_high vssa 5f
+vtrip_high trip_high vssa 1.16
+etrip_high ramp_high trip_high adjust_high vssa 1
+vramp_high xosc_high.cap ramp_high dc 0 ac 0
+efeed_high feed_high vssa half xosc_high.hi 10
+lfeed_high feed_high adjust_high 1e12
+cfeed_high adjust_high vssa 1
+
+* low comparator at its trip point
+xbias_low vdda vssa pd nbias_low pbias_low bias_core
+xosc_low vdda vssa pd drain_low drain_low vth_hi vth_lo osc_low nbias_low pbias_low osc_core
+cosc_low osc_low vssa 5f
+vtrip_low trip_low vssa 0.339
+etrip_low ramp_low trip_low adjust_low vssa 1
+vramp_low xosc_low.cap ramp_low dc 0 ac 0
+efeed_low feed_low vssa half xosc_low.lo 10
+lfeed_low feed_low adjust_low 1e12
+cfeed_low adjust_low vssa 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "jitter: estimate from .noise, not a periodic noise analysis"
+
+* measure the capacitance on CAP
+ac lin 1 1k 1k
+let capacitance = -imag(i(vhold)) / (2 * pi * 1k)
+set capacitance = "$&capacitance"
+
+* check the operating point
+op
+let charge_dc = i(vhold) + i(vsink)
+let sink_dc = i(vsink)
+let sense_error = abs(v(sense) - v(vbias))
+let high_error = abs(v(xosc_high.hi) - v(half))
+let low_error = abs(v(xosc_low.lo) - v(half))
+let threshold_high = v(vth_hi)
+let threshold_low = v(vth_lo)
+print charge_dc sink_dc sense_error high_error low_error
+set threshold_high = "$&threshold_high"
+set threshold_low = "$&threshold_low"
+let ok = charge_dc gt 0 and sink_dc gt charge_dc and sense_error lt 5m and high_error lt 10m and low_error lt 10m
+set ok = "$&ok"
+
+* sweep the ramp currents across the window
+dc vhold 0.3 1.2 0.05
+let charge_sweep = i(vhold) + i(vsink)
+let discharge_sweep = -i(vhold)
+wrdata jitter_ramp.txt charge_sweep discharge_sweep
+
+* noise of the ramp currents and comparators
+alter vhold acmag=0
+alter vbias_source acmag=1
+alter vramp_high acmag=1
+alter vramp_low acmag=1
+noise v(charge_current) vbias_source dec 20 0.1 100meg
+noise v(sink_current) vbias_source dec 20 0.1 100meg
+noise v(down_current) vbias_source dec 20 0.1 100meg
+noise v(xosc_high.xhigh.n2) vramp_high dec 20 0.1 100meg
+noise v(xosc_low.xlow.n2) vramp_low dec 20 0.1 100meg
+
+* write the spectra
+setplot noise1
+wrdata jitter_charge.txt onoise_spectrum
+setplot noise3
+wrdata jitter_sink.txt onoise_spectrum
+setplot noise5
+wrdata jitter_down.txt onoise_spectrum
+setplot noise7
+wrdata jitter_high.txt onoise_spectrum inoise_spectrum
+setplot noise9
+wrdata jitter_low.txt onoise_spectrum inoise_spectrum
+
+* The values file is written last and only from a good operating point, so the post script fails
+* on any earlier error.
+if $ok
+  echo "capacitance = $capacitance" > jitter_values.txt
+  echo "threshold_high = $threshold_high" >> jitter_values.txt
+  echo "threshold_low = $threshold_low" >> jitter_values.txt
+else
+  echo "jitter: the operating point is off (sensor, comparator trip or ramp currents)"
+end
+.endc
+.end
