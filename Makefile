@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= convert
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff bench demo clean
+.PHONY: all netlists schematics test pytest signoff bench demo clean
 
 all: netlists logic
 
@@ -25,6 +25,10 @@ build/xschem/%.spice: xschem/%.sch
 # oscillator core: its leaves and the SPICE level above them, in one file
 build/xschem/osc_core.spice: $(OSC_LEAVES:%=build/xschem/%.spice) spice/osc_core.spice
 	cat $^ > $@
+
+# oscillator core schematics are generated from their sizes
+schematics:
+	$(PYTHON) tools/osc_schematics.py
 
 include logic.mk
 
