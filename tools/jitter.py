@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 POINTS_PER_DECADE = 200
 STEPS_PER_RAMP = 32
 GAIN_FLATNESS = 0.01
@@ -30,17 +32,10 @@ class JitterError(Exception):
 
 def load_table(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise JitterError(f"{path}: no such file")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise JitterError(f"{path}: unreadable table ({error})") from None
-    if data.shape[0] < 3 or data.shape[1] != columns + 1:
-        raise JitterError(f"{path}: expected {columns + 1} columns and some rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise JitterError(f"{path}: non-finite values")
+        data = measure.load_wave(path, columns)
+    except measure.MeasureError as error:
+        raise JitterError(str(error)) from None
     if np.any(np.diff(data[:, 0]) <= 0):
         raise JitterError(f"{path}: the first column does not increase")
     return data
