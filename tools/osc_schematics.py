@@ -70,7 +70,7 @@ LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 LO_N = "nfet_01v8"
 CM = dict(pcl=4, ncl=4, nbw=0.42, nbl=1)
 NS = dict(w=10, l=1, cw=10, cl=1, nf=1)
-CH = dict(tail=4, pw=0.5, pl=0.5, nw=0.42, nl=0.84, lw=0.5, ll=0.5, lpw=0.5, lpl=0.5)
+CH = dict(tail=10, hitail=8, pw=0.5, pl=1, nw=0.42, nl=1.68, lw=2, ll=1, lpw=0.5, lpl=1, lin=10, lil=1)
 
 
 def sensor_mirror():
@@ -124,11 +124,12 @@ def comparator_hi():
     s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("ipin", "INP"), ("ipin", "INM"),
             ("opin", "OUT"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
     pl, nl = CH["pl"], CH["nl"]
-    s.mos(400, 300, "M1", NF, 2 * CH["tail"], 4, CH["tail"], "TAIL", "NBIAS", "VSSA", "VSSA", "tail, 4 uA from NBIAS")
-    s.mos(200, 100, "M2", NF, 10, 1, 2, "NA", "INM", "TAIL", "VSSA", "input pair, 10 um2 each for about 1.6 mV offset sigma")
+    s.mos(400, 300, "M1", NF, 2 * CH["hitail"], 4, CH["hitail"], "TAIL", "NBIAS", "VSSA", "VSSA",
+          "tail, 8 uA from NBIAS, which keeps the L=1 loads within 20 ns at ss_cold")
+    s.mos(200, 100, "M2", NF, 10, 1, 2, "NA", "INM", "TAIL", "VSSA", "input pair, 10 um2 each for about 1.1 mV offset sigma")
     s.mos(600, 100, "M3", NF, 10, 1, 2, "NB", "INP", "TAIL", "VSSA", "input pair, matches M2")
-    s.mos(200, -200, "M4", LVT, CH["pw"], pl, 1, "NA", "NA", "VDDA_SW", "VDDA_SW", "lvt diode load, short L keeps NA and NB fast")
-    s.mos(600, -200, "M5", LVT, CH["pw"], pl, 1, "NB", "NB", "VDDA_SW", "VDDA_SW", "lvt diode load, short L keeps NA and NB fast")
+    s.mos(200, -200, "M4", LVT, CH["pw"], pl, 1, "NA", "NA", "VDDA_SW", "VDDA_SW", "lvt diode load at W/L 0.5, which lowers its gm against the pair and so its share of the offset. A longer L would cost the 20 ns fast delay at ss_cold")
+    s.mos(600, -200, "M5", LVT, CH["pw"], pl, 1, "NB", "NB", "VDDA_SW", "VDDA_SW", "lvt diode load, matches M4")
     s.mos(0, -200, "M6", LVT, CH["pw"], pl, 1, "NC", "NA", "VDDA_SW", "VDDA_SW", "mirror of M4")
     s.mos(800, -200, "M7", LVT, CH["pw"], pl, 1, "N2", "NB", "VDDA_SW", "VDDA_SW", "mirror of M5")
     s.mos(0, 300, "M8", NF, CH["nw"], nl, 1, "NC", "NC", "VSSA", "VSSA", "NMOS diode, its level is the balance point of N2")
@@ -151,11 +152,12 @@ def comparator_lo():
     s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("ipin", "INP"), ("ipin", "INM"),
             ("opin", "OUT"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
     pl, nl = CH["lpl"], CH["ll"]
-    s.mos(400, -300, "M1", LVT, 4 * CH["tail"], 4, CH["tail"], "TAIL", "PBIAS", "VDDA", "VDDA", "tail, 4 uA from PBIAS")
-    s.mos(200, -100, "M2", LVT, 10, 1, 2, "NA", "INM", "TAIL", "TAIL", "lvt input pair in its own well, 10 um2 each")
-    s.mos(600, -100, "M3", LVT, 10, 1, 2, "NB", "INP", "TAIL", "TAIL", "input pair, matches M2")
-    s.mos(200, 200, "M4", LO_N, CH["lw"], nl, 1, "NA", "NA", "VSSA", "VSSA", "diode load")
-    s.mos(600, 200, "M5", LO_N, CH["lw"], nl, 1, "NB", "NB", "VSSA", "VSSA", "diode load")
+    s.mos(400, -300, "M1", LVT, 4 * CH["tail"], 4, CH["tail"], "TAIL", "PBIAS", "VDDA", "VDDA", "tail, 10 uA from PBIAS, which keeps the L=1 PMOS stages as fast as the first cut")
+    s.mos(200, -100, "M2", LVT, CH["lin"], CH["lil"], 2, "NA", "INM", "TAIL", "TAIL", "lvt input pair in its own well, 10 um2 each")
+    s.mos(600, -100, "M3", LVT, CH["lin"], CH["lil"], 2, "NB", "INP", "TAIL", "TAIL", "input pair, matches M2")
+    s.mos(200, 200, "M4", LO_N, CH["lw"], nl, 1, "NA", "NA", "VSSA", "VSSA",
+          "diode load, W/L 2 keeps NA low enough for the lvt pair to stay saturated")
+    s.mos(600, 200, "M5", LO_N, CH["lw"], nl, 1, "NB", "NB", "VSSA", "VSSA", "diode load, matches M4")
     s.mos(0, 200, "M6", LO_N, CH["lw"], nl, 1, "NC", "NA", "VSSA", "VSSA", "mirror of M4")
     s.mos(800, 200, "M7", LO_N, CH["lw"], nl, 1, "N2", "NB", "VSSA", "VSSA", "mirror of M5")
     s.mos(0, -300, "M8", LVT, CH["lpw"], pl, 1, "NC", "NC", "VDDA", "VDDA", "PMOS diode, its level is the balance point of N2")

@@ -12,7 +12,7 @@ C {ipin.sym} -600 -520 0 0 {name=p5 lab=INM}
 C {opin.sym} -600 -500 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -600 -480 0 0 {name=p7 lab=NBIAS}
 C {ipin.sym} -600 -460 0 0 {name=p8 lab=PBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M1 W=8 L=4 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M1 W=16 L=4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} 380 300 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 420 330 0 1 {name=l3 lab=VSSA}
 C {lab_pin.sym} 420 300 0 1 {name=l4 lab=VSSA}
-T {tail, 4 uA from NBIAS} 470 280 0 0 0.2 0.2 {}
+T {tail, 8 uA from NBIAS, which keeps the L=1 loads within 20 ns at ss_cold} 470 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 W=10 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l5 lab=NA}
 C {lab_pin.sym} 180 100 0 0 {name=l6 lab=INM}
 C {lab_pin.sym} 220 130 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 100 0 1 {name=l8 lab=VSSA}
-T {input pair, 10 um2 each for about 1.6 mV offset sigma} 270 80 0 0 0.2 0.2 {}
+T {input pair, 10 um2 each for about 1.1 mV offset sigma} 270 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M3 W=10 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 620 130 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 620 100 0 1 {name=l12 lab=VSSA}
 T {input pair, matches M2} 670 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 220 -230 0 1 {name=l13 lab=VDDA_SW}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=NA}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=NA}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VDDA_SW}
-T {lvt diode load, short L keeps NA and NB fast} 270 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M5 W=0.5 L=0.5 nf=1 mult=1
+T {lvt diode load at W/L 0.5, which lowers its gm against the pair and so its share of the offset. A longer L would cost the 20 ns fast delay at ss_cold} 270 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M5 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 620 -230 0 1 {name=l17 lab=VDDA_SW}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 620 -170 0 1 {name=l19 lab=NB}
 C {lab_pin.sym} 620 -200 0 1 {name=l20 lab=VDDA_SW}
-T {lvt diode load, short L keeps NA and NB fast} 670 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M6 W=0.5 L=0.5 nf=1 mult=1
+T {lvt diode load, matches M4} 670 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M6 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=NA}
 C {lab_pin.sym} 20 -170 0 1 {name=l23 lab=NC}
 C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VDDA_SW}
 T {mirror of M4} 70 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M7 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M7 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 780 -200 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 820 -170 0 1 {name=l27 lab=N2}
 C {lab_pin.sym} 820 -200 0 1 {name=l28 lab=VDDA_SW}
 T {mirror of M5} 870 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M8 W=0.42 L=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M8 W=0.42 L=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 20 330 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l32 lab=VSSA}
 T {NMOS diode, its level is the balance point of N2} 70 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M9 W=0.42 L=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M9 W=0.42 L=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 780 300 0 0 {name=l34 lab=NC}
 C {lab_pin.sym} 820 330 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VSSA}
 T {NMOS mirror} 870 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=M10 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1080 -200 0 0 {name=l38 lab=NA}
 C {lab_pin.sym} 1120 -170 0 1 {name=l39 lab=N4}
 C {lab_pin.sym} 1120 -200 0 1 {name=l40 lab=VDDA}
 T {second stage load, copy of M6, so N4 also balances at V(NC)} 1170 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M11 W=0.42 L=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M11 W=0.42 L=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -12,7 +12,7 @@ C {ipin.sym} -600 -520 0 0 {name=p5 lab=INM}
 C {opin.sym} -600 -500 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -600 -480 0 0 {name=p7 lab=NBIAS}
 C {ipin.sym} -600 -460 0 0 {name=p8 lab=PBIAS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M1 W=16 L=4 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M1 W=40 L=4 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 380 -300 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 420 -270 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 420 -300 0 1 {name=l4 lab=VDDA}
-T {tail, 4 uA from PBIAS} 470 -320 0 0 0.2 0.2 {}
+T {tail, 10 uA from PBIAS, which keeps the L=1 PMOS stages as fast as the first cut} 470 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=M2 W=10 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {lab_pin.sym} 580 -100 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 620 -70 0 1 {name=l11 lab=NB}
 C {lab_pin.sym} 620 -100 0 1 {name=l12 lab=TAIL}
 T {input pair, matches M2} 670 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M4 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M4 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 220 170 0 1 {name=l13 lab=NA}
 C {lab_pin.sym} 180 200 0 0 {name=l14 lab=NA}
 C {lab_pin.sym} 220 230 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 220 200 0 1 {name=l16 lab=VSSA}
-T {diode load} 270 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 W=0.5 L=0.5 nf=1 mult=1
+T {diode load, W/L 2 keeps NA low enough for the lvt pair to stay saturated} 270 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 620 170 0 1 {name=l17 lab=NB}
 C {lab_pin.sym} 580 200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 620 230 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 620 200 0 1 {name=l20 lab=VSSA}
-T {diode load} 670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 W=0.5 L=0.5 nf=1 mult=1
+T {diode load, matches M4} 670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l22 lab=NA}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=VSSA}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=VSSA}
 T {mirror of M4} 70 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l26 lab=NB}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} 820 200 0 1 {name=l28 lab=VSSA}
 T {mirror of M5} 870 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M8 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M8 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 20 -270 0 1 {name=l31 lab=NC}
 C {lab_pin.sym} 20 -300 0 1 {name=l32 lab=VDDA}
 T {PMOS diode, its level is the balance point of N2} 70 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M9 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M9 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l34 lab=NC}
 C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=N2}
 C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=VDDA}
 T {PMOS mirror} 870 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=M10 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1080 200 0 0 {name=l38 lab=NA}
 C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 1120 200 0 1 {name=l40 lab=VSSA}
 T {second stage load, copy of M6, so N4 also balances at V(NC)} 1170 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M11 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M11 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1380 -600 0 0 {name=l62 lab=PD_B}
 C {lab_pin.sym} 1420 -570 0 1 {name=l63 lab=N4}
 C {lab_pin.sym} 1420 -600 0 1 {name=l64 lab=VDDA}
 T {power-down clamp of N4} 1470 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=M14 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=M14 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l66 lab=N4}
 C {lab_pin.sym} 1420 -270 0 1 {name=l67 lab=N5}
 C {lab_pin.sym} 1420 -300 0 1 {name=l68 lab=VDDA}
 T {third stage, copy of M8} 1470 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M15 W=0.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M15 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1380 -900 0 0 {name=l74 lab=PD_B}
 C {lab_pin.sym} 1420 -870 0 1 {name=l75 lab=N5}
 C {lab_pin.sym} 1420 -900 0 1 {name=l76 lab=VDDA}
 T {power-down clamp, holds OUT high} 1470 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M17 W=2.0 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M17 W=2.0 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

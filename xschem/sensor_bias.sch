@@ -21,8 +21,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=TAIL}
-T {Input pair, SENSE side. lvt in its own well (bulk on TAIL) for common mode down to 50 mV. W/L 1 balances pair headroom at 50 mV against tail headroom at 0.5 V, ss_cold.} -60 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDA}
+T {Input pair, SENSE side. Bulk on VDDA, so body effect lifts TAIL at 50 mV common mode and the pair stays saturated at ff_hot. W/L 1 balances that against tail headroom at 0.5 V, ss_cold.} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=6 L=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -31,8 +31,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=TAIL}
-T {Input pair, VBIAS side. 36 um2 for about 1 mV of offset.} 340 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDDA}
+T {Input pair, VBIAS side, bulk on VDDA as M1. 36 um2 for about 1 mV of offset.} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,8 +42,8 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=CAS1}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSSA}
-T {Load, lower half of a self-cascoded lvt diode. Low VGS leaves the pair 0.15 V at 50 mV common mode.} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 W=32 L=1 nf=2 mult=1
+T {Load, lower half of a self-cascoded lvt diode. Low VGS keeps the pair drains well below TAIL at 50 mV common mode.} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 W=64 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=CAS1}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSSA}
-T {Load, upper half. W/L 16 times that of M3, so M3 sits just in saturation and the gain rises about fivefold.} 1140 50 0 0 0.2 0.2 {}
+T {Load, upper half. W/L 16 times that of M3, so M3 sits just in saturation. L=2 raises the first-stage gain against the offset from STAGE1 and DIODE sitting at different voltages. A longer L adds DIODE capacitance that costs margin at 33 MOhm.} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSSA}
 T {Load mirror, lower half, matches M3.} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=32 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M6 W=64 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -83,7 +83,7 @@ C {lab_pin.sym} -20 320 0 1 {name=l26 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 320 0 0 {name=l28 sig_type=std_logic lab=VDDA}
 T {Supply switch for the tail and output sources. Cuts about 14 nA of lvt leakage in power-down at ff_hot. Wide, so it drops under 10 mV.} -60 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 320 0 0 {name=M8 W=40 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 320 0 0 {name=M8 W=20 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -92,7 +92,7 @@ C {lab_pin.sym} 420 350 0 0 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 320 0 1 {name=l30 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=SUPPLY_SW}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {Tail copy of the sensor current, 1/10 of the mirror input (W=400 L=4). Keeps OTA bandwidth in step with the SENSE pole.} 340 370 0 0 0.2 0.2 {}
+T {Tail copy of the sensor current, 1/20 of the mirror input by W/L. Keeps OTA bandwidth in step with the SENSE pole. At 33 MOhm, ff_hot, the mirror input has only a few mV of VSD and this copy carries about four times its share, so the share is kept low.} 340 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 320 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -178,10 +178,10 @@ C {lab_pin.sym} 1600 610 0 0 {name=l65 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 1600 670 0 0 {name=l66 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 1580 640 0 1 {name=l67 sig_type=std_logic lab=VSSA}
 T {Nulling resistor, about 37 kOhm, moves the right-half-plane zero of C1.} 1540 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 640 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 640 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 610 0 0 {name=l68 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 2000 670 0 0 {name=l69 sig_type=std_logic lab=GATE}
-T {Miller capacitor, about 1 pF. Sets GBW to about a quarter of the SENSE pole with the 1/10 tail copy.} 1940 690 0 0 0.2 0.2 {}
+T {Miller capacitor, about 1.5 pF. With the 1/20 tail copy, GBW is about a tenth of the SENSE pole, which leaves room for the excess tail current at 33 MOhm, ff_hot.} 1940 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M15 W=40 L=0.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1180 1280 0 1 {name=l107 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1220 1250 0 0 {name=l108 sig_type=std_logic lab=REF5}
 C {lab_pin.sym} 1220 1280 0 0 {name=l109 sig_type=std_logic lab=VDDA}
 T {Replica floor stack.} 1140 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1280 0 0 {name=M23 W=40 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1280 0 0 {name=M23 W=20 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

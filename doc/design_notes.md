@@ -24,13 +24,41 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Tail VSD of 0.126 V at ss_cold and 10 kOhm.** The W/L 0.5 pair needed about 1 V of VSG. A W/L 1 pair (W = L = 6 um) leaves 0.216 V.
 
+**Pair in triode at ff_hot with 50 mV of bias.** With its bulk on TAIL, the lvt pair had the lowest VSG exactly where the common mode was lowest, and TAIL sat only 0.1 V above the pair drains. SENSE read 6 mV low at 10 kOhm and 24 mV low at 1 kOhm, where the loop lost its operating point. The pair's bulk is now on VDDA, so body effect raises TAIL at low common mode (0.455 V to 0.675 V at 10 kOhm and 50 mV). This departs from the plan's own well for the pair. It costs 0.03 V of tail headroom at ss_cold and 0.5 V, and the tail keeps 0.239 V against the 0.15 V that the headroom row needs.
+
+**1.1 mV of systematic offset at tt and 10 kOhm.** STAGE1 and the load diode sat up to 0.15 V apart with a first-stage gain near 100, set by L = 1 um upper load devices. The upper loads are now W = 64 um and L = 2 um. L = 4 um cost 4 to 5 degrees at 33 MOhm through the pole of the diode node, so it was not taken.
+
+**42.8 degrees at 33 MOhm and ff_hot.** There MG sits only 9 mV below VDDA, so the mirror input runs far below saturation while the saturated tail copy carries 0.44 of the sensor current instead of 0.1, on top of a 4 nA floor. The copy is now 1/20 of the input and the Miller capacitor 1.46 pF, which gives 52.8 degrees.
+
 **Loop gain is taken from the closed loop.** The loop closes inside sensor_bias, where the OTA input and the pass source share SENSE, so the stability bench cannot insert a Tian probe. Because the OTA inputs are gates and SENSE is fed back at unity gain, the return ratio is T = H / (1 - H) from the closed-loop response to VBIAS. On a copy of the cell with the feedback gate on its own pin, a voltage-injection break gave margins within 0.2 degrees of this method at tt (76.9 against 77.1 degrees at 100 kOhm, 58.3 against 58.5 degrees at 33 MOhm).
+
+## Oscillator core
+
+**Periods 3 to 23% short, worse at low current.** The first mirror was plain diodes, and even at L = 16 um the NMOS output conductance moved the copy by about 10% over 0.8 V in weak inversion. The copies now have cascodes whose bias tracks the sensor current, so each copy sees the VSD of the input at every current. The mirror ratio then varies by 0.3% from 50 uA to 50 nA at tt and ss_cold (DC sweeps).
+
+**Oscillator stuck with CAP at 63 mV.** The cascode bias loop had a state with no current. A long-channel start-up (three nfet_01v8 of W = 0.42 um and L = 8 um) now pulls the cascode gate down.
+
+**Period 11% long at 100 kOhm and 18% long at 10 kOhm.** At each switch-on the source-switched sink drew its gate charge from the diode node, which only I/10 recharges. The NMOS diode and sink went to L = 1 um, with 16 times less gate, and the excess fell to 2%. This leaves the sink far below the planned gate area for matching.
+
+**Comparator delay of 27 to 38 ns, then offsets of 0.2 to 1.3 mV.** A slow high-impedance node, and output inverters whose switching points lay far from the balance level. Short-channel mirrors with copy stages, and an inverter whose trip tracks the balance level, brought the delay to 13.4 ns at 0.83 V/us and the systematic offset under 0.21 mV.
+
+**37 uA in power-down in the mirror and 67 nA in comparator_hi.** The cascode bias stack was parked into a clamp, and lvt devices leak about 30 nA at ff_hot with VSG = 0. The stack is now opened by a switch, and regular-Vt supply switches cut the lvt devices.
+
+**Latch flips with no comparator edge.** With 20 ns steps the step control missed the femtofarad latch nodes. The period benches take steps of T/4000 (see below).
 
 ## Benches
 
 **Periods did not repeat within 0.05% at 100 kOhm.** With a 20 ns print step (which ngspice also takes as its largest step) and reltol 1e-4, the periods at 100 kOhm scattered by 0.15%, because the comparator trip was placed only to within a step. A step of T/4000 brings the scatter under 0.002%, at about 13 s for the wake bench. The period benches use that step. The 10 kOhm point then takes 91 s of the 180 s linearity run at tt.
 
+**The longest run.** The 33 MOhm point of the range bench at ss_cold (20.9 ms of transient at steps of 1.6 us) took 10.3 s of wall-clock time on one core, run alone outside signoff. The whole range bench took 2 min 33 s there, most of it the 1 kOhm point at 0.5 ns steps.
+
 **Leaves cannot be instantiated by a deck.** signoff includes only the listed cells that a deck instantiates, so a bench that names sensor_mirror directly fails. The loop benches use osc_core and hold its ramp node at 0.75 V through the internal net `cap`.
+
+**Conversion runs ended before the settled periods.** The conversion bench times two periods after DONE. Stopping 3.2 nominal periods after DONE was too short at ss_cold, where the 100 kOhm period is 17% longer, and the measure failed. The run now stops 4.5 nominal periods after DONE.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay. It reads 0.112% at tt against the stretch goal of 0.05%, mostly from the sink path and from the flicker noise of comparator_lo.
 
 ## Conversion control
 
