@@ -10,11 +10,17 @@ set wr_vecnames
 save v(osc)
 
 * run 50 us past release, then three falling edges
+* Slow ramps take finer steps, because the comparator trip is placed only to
+* within a step and the periods must repeat within 0.05%.
 foreach resistance 10000 30000 100000 300000 1000000 3000000 10000000
   alter rsensor = $resistance
   let period = 0.197e-9 * $resistance
   let stop = 60e-6 + 3.2 * period
-  let step = period / 4000
+  let divisions = 4000
+  if $resistance gt 200000
+    let divisions = 16000
+  end
+  let step = period / divisions
   tran $&step $&stop
   wrdata r{$resistance}.txt v(osc)
   destroy all

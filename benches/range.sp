@@ -24,13 +24,13 @@ wrdata r100k.txt v(osc)
 destroy all
 
 alter rsensor = 1e6
-tran 50n 700u
+tran 12n 700u
 wrdata r1m.txt v(osc)
 destroy all
 
 * 33 MOhm, the longest run of the project
 alter rsensor = 33e6
-tran 1.6u 20.9m
+tran 0.4u 20.9m
 wrdata r33m.txt v(osc)
 destroy all
 .endc

@@ -44,6 +44,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **37 uA in power-down in the mirror and 67 nA in comparator_hi.** The cascode bias stack was parked into a clamp, and lvt devices leak about 30 nA at ff_hot with VSG = 0. The stack is now opened by a switch, and regular-Vt supply switches cut the lvt devices.
 
+**Mismatch spread of 5.5% at 1 MOhm.** The spread bench gave a sigma/mean of 0.055 over 30 samples at tt, against 0.0167. DC sweeps of each comparator with mismatch on, scaling one device group at a time, put the input offsets at 12.8 mV sigma (comparator_hi) and 31.7 mV (comparator_lo), about 4.9% of the 5.5%. In comparator_lo the NMOS loads of W/L 1 or less lifted the pair drains until the lvt pair ran at about 0.1 V of VSD with little gain. comparator_hi now has an 8 uA tail, lvt loads and mirrors of L = 1 um and an NMOS mirror of L = 1.68 um (5.0 mV sigma). comparator_lo has a 10 uA tail, NMOS loads of W = 2 um and L = 1 um and lvt stages of L = 1 um (8.1 mV sigma). The spread fell to 0.0283, still above the limit. The active current at tt rose from 20.8 uA to 40.6 uA, inside the specification's 70 uA but above the plan's 35 uA budget.
+
+**Attempts on the spread that were not kept.** Larger NMOS diode and sink (200 and 400 um2) alone gave 0.052 and brought back the switch-on gate-charge error (+7% at 10 kOhm). Larger lvt copies (1000 um2 at L = 10 um) alone gave 0.058 and +9% at 10 kOhm. comparator_hi loads of L = 2 um broke the 20 ns delay at ss_cold (26 to 36 ns). comparator_lo loads of 8 um2 left 5 of the 30 samples unsettled, with memory on the first-stage nodes between ramps. The remaining 2.5% comes from the mirrors and the OTA, and needs the plan's gate areas, which first need a sink whose gate line does not see the switch.
+
+**10 MOhm period 42% short at ff_hot.** There is no leak into CAP (12 pA). The lvt input diode (W/L 100) carries the 50 nA sensor current at a VSG of 25 mV, below one thermal voltage, so as a diode it runs in triode. The copies sit at 69 mV of VSD and carry 7.8 nA instead of 4.9 nA. L = 10 um only brings this to 6.9 nA. The fix needs the input off the diode condition (DRAIN below MG through a cascode) or copies held at exactly its VSD. It is not made yet.
+
+**Linearity at ss_cold moved from 0.996% to 1.033%.** With the new comparators the periods at high R grow by 0.05 to 0.1% at ss_cold, which tilts the fit. Two more comparator variants gave 1.033% and 1.034%.
+
 **Latch flips with no comparator edge.** With 20 ns steps the step control missed the femtofarad latch nodes. The period benches take steps of T/4000 (see below).
 
 ## Benches
