@@ -26,7 +26,41 @@ Wake-up is the main figure. In power-down the capacitor is clamped, the latch is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/aniro.toml` of this commit (SIGNOFF OPEN, 10.5 minutes of wall-clock time on 8 cores). The analog figures are simulated on the schematic (xschem netlists with junction areas and estimated wire loads); no layout is drawn yet. The logic figures come from Icarus and from the OpenROAD flow. A blank cell is a corner at which the specification does not hold the row. Rows that are missed stand in `signoff/pending`, and the last column says why.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Wake-up at 100 kOhm (us) | at most 50 | 25.7 | 28.5 | 18.5 | met on the schematic |
+| Power-down current (nA) | at most 100 | | | 25.5 | met |
+| Active current at 100 kOhm, less the sensor and its copies (uA) | at most 70 | 40.6 | | | met |
+| Linearity, 10 kOhm to 10 MOhm (% of reading) | at most 1 | 0.49 | 1.03 | 34.6 | missed at ss_cold and ff_hot, pending |
+| Drift at 1 MOhm, -20 to 85 C (ppm/C) | at most 200 | 7.67 | | | met |
+| Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0283 | | | missed, pending |
+| Model against transistors at 100 kOhm (%) | at most 1 | | | | model not built, pending |
+| Period jitter at 1 MOhm, estimate from .noise (%) | at most 0.05 (stretch) | 0.087 | 0.087 | 0.106 | missed, gates nothing |
+| Conversion at 100 kOhm, NPER = 4 (counts) | at most 2 | 0.37 | 0.11 | 0.28 | met |
+| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 4.34 | 9.17 | 72.5 | missed at ss_cold and ff_hot, pending |
+| Loop phase margin, six sensor points (deg) | at least 45 | 66.1 | 72.0 | 52.8 | met |
+| Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 | met |
+| Logic bench failures | 0 | 0 | | | met (Icarus) |
+| Unknown outputs after reset | 0 | 0 | | | met (Icarus) |
+| Flow violations | 0 | 0 | | | met (OpenROAD) |
+| Slack at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.815 | | | met (OpenROAD) |
+| Slack at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.191 | | | met (OpenROAD) |
+
+The project adds its own rows from the design review:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| SENSE error against VBIAS (mV) | at most 1 | 0.33 | 0.28 | 0.42 | met |
+| Pass-device VDS (V) | at least 0.1 | 0.70 | 0.37 | 1.06 | met |
+| OTA tail VSD (V) | at least 0.15 | 0.51 | 0.24 | 0.79 | met |
+| Comparator and latch delay at 0.83 V/us (ns) | at most 20 | 15.2 | 18.7 | 12.7 | met |
+| Comparator and latch delay at 0.83 mV/us (ns) | at most 650 | 233 | 444 | 122 | met |
+| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.25 | 0.44 | 0.90 | met |
+| DONE and FAULT after PD inside the counted periods | both set | set | set | set | met |
+
+Two planted faults are caught by the run: a start-up left armed in power-down fails the power-down row, and an OSC synchroniser one flop shorter than PD's fails the logic bench.
 
 ## Quick start
 
