@@ -24,9 +24,29 @@ Wake-up is the main figure. In power-down the capacitor is clamped, the latch is
                               DONE, COUNT[31:0], FAULT
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.62 V to 1.98 V |
+| VDDD, VSSD | supply | conversion control, the same rail as VDDA on its own pins |
+| SENSE | inout | sensor terminal, with the sensor's other end on VSSA |
+| VBIAS | input | sensor bias reference, 50 mV to 0.5 V, gate load only |
+| VTH_HI, VTH_LO | input | comparator thresholds, 1.16 V and 0.339 V, gate load only |
+| PD | input | power-down, active high, VDDA level |
+| OSC | output | high while the capacitor charges, low in power-down |
+| CLK | input | 16 MHz count clock |
+| RST_N | input | reset of the conversion control, active low |
+| NPER[6:0] | input | periods to count, 4 to 64, other values clamped to the nearest end |
+| DONE | output | a result is ready |
+| COUNT[31:0] | output | CLK cycles over NPER periods |
+| FAULT | output | raised with DONE when the result is not valid |
+
+After PD is released, the conversion control ignores OSC for 800 clock cycles (50 us), discards the first period that follows and counts CLK between falling edges of OSC over NPER periods. FAULT rises with DONE when PD returns before DONE, when no OSC edge comes for 2^22 cycles, or when a period is shorter than 16 cycles. DONE, COUNT and FAULT hold through the next power-down and read zero from the moment PD is released, even if CLK was stopped during the power-down, so an old result is never taken for a new one.
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/aniro.toml` of this commit (SIGNOFF OPEN, 10.5 minutes of wall-clock time on 8 cores). The analog figures are simulated on the schematic (xschem netlists with junction areas and estimated wire loads); no layout is drawn yet. The logic figures come from Icarus and from the OpenROAD flow. A blank cell is a corner at which the specification does not hold the row. Rows that are missed stand in `signoff/pending`, and the last column says why.
+Every figure below comes from one `signoff run signoff/aniro.toml` of this commit, which ends SIGNOFF OPEN. The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 9 minutes 40 seconds of wall-clock time on 8 cores. The analog figures are simulated on the schematic (xschem netlists with junction areas and estimated wire loads), because no layout is drawn yet. The logic figures come from Icarus and from the OpenROAD flow. A blank cell is a corner at which the specification does not hold the row. Rows that are missed stand in `signoff/pending`, which gives the reason for each.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
