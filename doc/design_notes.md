@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was taken. Figures name the run that gave them and come from the schematic (xschem netlists with junction areas and estimated wire loads) unless an entry says otherwise.
+Each entry is a failure met while the first cut was built, with its cause and the fix that was taken. Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads). Where an entry names a bench, the figure is that bench's output under `signoff sim` or `signoff run`. Otherwise it comes from a scratch deck of the same schematic (a DC sweep, an operating point or a single transient) that was run outside the project while the fix was made.
 
 ## bias_core
 
