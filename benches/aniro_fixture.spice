@@ -16,8 +16,8 @@ vlow_source low_source 0 0.339
 rlow low_source vth_lo 10k
 clow vth_lo vssa 100p
 
-* power-down released at {release} with 2 ns edges through 100 Ohm
-vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+* power-down released at {release} and raised again at {sleep}, 2 ns edges through 100 Ohm
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0 {sleep} 0 {sleep+2n} {vdd})
 rpd pd_source pd 100
 
 * sensor as R parallel 5 pF

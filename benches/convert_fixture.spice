@@ -2,34 +2,16 @@
 
 .include spice/aniro.spice
 
-* Supply, references and sensor
-Vsupply supply 0 {vdd}
-Rsupply supply vdda 1
-Vbias_source vbias_source 0 0.5
-Rbias vbias_source vbias 10k
-Cbias vbias 0 100p
-Vhigh_source vth_hi_source 0 1.16
-Rhigh vth_hi_source vth_hi 10k
-Chigh vth_hi 0 100p
-Vlow_source vth_lo_source 0 0.339
-Rlow vth_lo_source vth_lo 10k
-Clow vth_lo 0 100p
-Rsensor sense 0 {rsense}
-Csensor sense 0 5p
+* supplies, references, power-down, sensor and macro
+.include benches/aniro_fixture.spice
 
 * Control inputs
-Vpd pd_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 {pd_return} 0 {pd_return + 2n} {vdd})
-Rpd pd_source pd 100
 Vclk clk_source 0 pulse(0 {vdd} 13.3n 2n 2n 29.25n 62.5n)
 Rclk clk_source clk 100
 Vreset reset_source 0 pwl(0 0 1u 0 1.002u {vdd})
 Rreset reset_source rst_n 100
 Vtie tie_high 0 {vdd}
 Vhalf half 0 {vdd/2}
-
-* Macro under test
-Xaniro vdda 0 sense vbias vth_hi vth_lo pd osc aniro
-Cosc osc 0 5f
 
 * Conversion control in Icarus, NPER = 4
 Ainputs [clk rst_n pd osc 0 0 0 0 tie_high 0 0]

@@ -1,5 +1,5 @@
 Aniro conversion cut by power-down in the last counted period
-.param rsense=100k pd_return=150u
+.param rsense=100k vbias_value=0.5 release=5u sleep=150u
 .include benches/convert_fixture.spice
 
 .control

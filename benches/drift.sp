@@ -1,6 +1,6 @@
 Aniro period drift at 1 MOhm
 .include spice/aniro.spice
-.param rsense=1meg vbias_value=0.5 release=5u
+.param rsense=1meg vbias_value=0.5 release=5u sleep=1
 .include benches/aniro_fixture.spice
 
 .control

@@ -1,6 +1,6 @@
 Aniro range ends at 1 kOhm and 33 MOhm
 .include spice/aniro.spice
-.param rsense=100k vbias_value=0.5 release=5u
+.param rsense=100k vbias_value=0.5 release=5u sleep=1
 .include benches/aniro_fixture.spice
 
 .control

@@ -1,6 +1,6 @@
 Aniro power-down current
 .include spice/aniro.spice
-.param rsense=100k vbias_value=0.5 release=1
+.param rsense=100k vbias_value=0.5 release=1 sleep=2
 .include benches/aniro_fixture.spice
 
 .control

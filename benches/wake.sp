@@ -1,6 +1,6 @@
 Aniro wake-up at 100 kOhm
 .include spice/aniro.spice
-.param rsense=100k vbias_value=0.5 release=5u
+.param rsense=100k vbias_value=0.5 release=5u sleep=1
 .include benches/aniro_fixture.spice
 
 .control
