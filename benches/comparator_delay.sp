@@ -45,10 +45,10 @@ isense_8mv drain_8mv vssa pwl(0 0 5u 0 5.01u 500n 700u 500n 700.01u 0)
 isense_slow drain_slow vssa pwl(0 0 5u 0 5.01u 50n)
 
 * cores and their output loads
-xfast vdda vssa pd drain_fast drain_fast vth_hi_fast vth_lo_fast osc_fast nbias pbias osc_core
-x83mv vdda vssa pd drain_83mv drain_83mv vth_hi_83mv vth_lo_83mv osc_83mv nbias pbias osc_core
-x8mv vdda vssa pd drain_8mv drain_8mv vth_hi_8mv vth_lo_8mv osc_8mv nbias pbias osc_core
-xslow vdda vssa pd drain_slow drain_slow vth_hi_slow vth_lo_slow osc_slow nbias pbias osc_core
+xfast vdda vssa pd drain_fast drain_fast nin_fast nin_fast mg_fast vth_hi_fast vth_lo_fast osc_fast nbias pbias osc_core
+x83mv vdda vssa pd drain_83mv drain_83mv nin_83mv nin_83mv mg_83mv vth_hi_83mv vth_lo_83mv osc_83mv nbias pbias osc_core
+x8mv vdda vssa pd drain_8mv drain_8mv nin_8mv nin_8mv mg_8mv vth_hi_8mv vth_lo_8mv osc_8mv nbias pbias osc_core
+xslow vdda vssa pd drain_slow drain_slow nin_slow nin_slow mg_slow vth_hi_slow vth_lo_slow osc_slow nbias pbias osc_core
 cload_fast osc_fast vssa 20f
 cload_83mv osc_83mv vssa 20f
 cload_8mv osc_8mv vssa 20f

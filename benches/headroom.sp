@@ -29,7 +29,7 @@ vsup_a sup_a 0 {vdd}
 rsup_a sup_a vdda_a 1
 xbias_a vdda 0 pd nbias_a pbias_a bias_core
 xsensor_a vdda_a 0 pd bias_high sense_a drain_a mg_a nbias_a pbias_a sensor_bias
-xcore_a vdda 0 pd drain_a mg_a vth_hi vth_lo osc_a nbias_a pbias_a osc_core
+xcore_a vdda 0 pd drain_a drain_a nin_a nin_a mg_a vth_hi vth_lo osc_a nbias_a pbias_a osc_core
 vcap_a xcore_a.cap 0 0.75
 rsensor_a sense_a 0 10k
 csensor_a sense_a 0 5p
@@ -39,7 +39,7 @@ vsup_b sup_b 0 {vdd}
 rsup_b sup_b vdda_b 1
 xbias_b vdda 0 pd nbias_b pbias_b bias_core
 xsensor_b vdda_b 0 pd bias_high sense_b drain_b mg_b nbias_b pbias_b sensor_bias
-xcore_b vdda 0 pd drain_b mg_b vth_hi vth_lo osc_b nbias_b pbias_b osc_core
+xcore_b vdda 0 pd drain_b drain_b nin_b nin_b mg_b vth_hi vth_lo osc_b nbias_b pbias_b osc_core
 vcap_b xcore_b.cap 0 0.75
 rsensor_b sense_b 0 100k
 csensor_b sense_b 0 5p
@@ -49,7 +49,7 @@ vsup_c sup_c 0 {vdd}
 rsup_c sup_c vdda_c 1
 xbias_c vdda 0 pd nbias_c pbias_c bias_core
 xsensor_c vdda_c 0 pd bias_low sense_c drain_c mg_c nbias_c pbias_c sensor_bias
-xcore_c vdda 0 pd drain_c mg_c vth_hi vth_lo osc_c nbias_c pbias_c osc_core
+xcore_c vdda 0 pd drain_c drain_c nin_c nin_c mg_c vth_hi vth_lo osc_c nbias_c pbias_c osc_core
 vcap_c xcore_c.cap 0 0.75
 rsensor_c sense_c 0 10k
 csensor_c sense_c 0 5p

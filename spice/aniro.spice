@@ -6,8 +6,8 @@
 xbias VDDA VSSA PD NBIAS PBIAS bias_core
 xsensor VDDA VSSA PD VBIAS SENSE DRAIN MG NBIAS PBIAS sensor_bias
 
-* oscillator core
-xosc VDDA VSSA PD DRAIN MG VTH_HI VTH_LO OSC NBIAS PBIAS osc_core
+* oscillator core, with both mirror loops closed here
+xosc VDDA VSSA PD DRAIN DRAIN NIN NIN MG VTH_HI VTH_LO OSC NBIAS PBIAS osc_core
 
 * wire estimates between blocks
 cw_drain DRAIN VSSA 20f

@@ -52,6 +52,13 @@ class Sheet:
         self.lab(x, y + 30, bottom, right=True)
         self.text(x + 40, y - 10, why)
 
+    def res(self, x, y, name, model, W, L, top, bottom, body, why):
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model={model} spiceprefix=X mult=1}}")
+        self.lab(x, y - 30, top, right=True)
+        self.lab(x, y + 30, bottom, right=True)
+        self.lab(x - 20, y, body)
+        self.text(x + 40, y - 10, why)
+
     def wire_cap(self, x, y, name, net, ff):
         self.two(x, y, "capa.sym", f"name={name} m=1 value={ff}f", net, "VSSA", "wire estimate")
 
@@ -68,54 +75,79 @@ def inverter(sheet, x, y, name, a, z, wp, wn, l, why_p, why_n, vdd="VDDA", vss="
 
 LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 LO_N = "nfet_01v8"
-CM = dict(pcl=4, ncl=4, nbw=0.42, nbl=1)
-NS = dict(w=10, l=1, cw=10, cl=1, nf=1)
+NL = "nfet_01v8_lvt"
+PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180)
+NM = dict(w=80, l=4, cw=20, cl=1)
 CH = dict(tail=10, hitail=8, pw=0.5, pl=1, nw=0.42, nl=1.68, lw=2, ll=1, lpw=0.5, lpl=1, lin=10, lil=1)
 
 
 def sensor_mirror():
     s = Sheet()
-    s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("iopin", "DRAIN"), ("iopin", "MG"),
-            ("iopin", "CAP"), ("iopin", "SINK_S"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
-    s.two(-300, -300, "sky130_fd_pr/res_generic_m1.sym", "name=R1 W=1 L=1 model=res_generic_m1 mult=1",
-          "DRAIN", "MG", "metal strap that joins DRAIN and MG, because the input is a plain diode")
-    # PMOS mirror
-    s.mos(0, 0, "M1", LVT, 400, 4, 20, "DRAIN", "MG", "VDDA", "VDDA",
-          "input diode, W/L 100 keeps VSG at 0.75 V for 50 uA at ss_cold")
-    s.mos(400, 0, "M2", LVT, 40, 4, 2, "CHARGE_X", "MG", "VDDA", "VDDA", "charge source, 1/10 of M1 at the same L")
-    s.mos(400, 200, "M3", LVT, 10 * CM["pcl"], CM["pcl"], 2, "CAP", "VCP", "CHARGE_X", "CHARGE_X",
-          "charge cascode in its own well, density of M7, falls into triode near the top of the ramp at 50 uA, where the charge error cancels")
-    s.mos(800, 0, "M4", LVT, 40, 4, 2, "COPY_X", "MG", "VDDA", "VDDA", "copy into the NMOS side, 1/10 of M1")
-    s.mos(800, 200, "M5", LVT, 10 * CM["pcl"], CM["pcl"], 2, "NX", "VCP", "COPY_X", "COPY_X",
-          "cascode holds COPY_X at V(MG) so that M4 sees the VSD of M1 at every current")
-    # PMOS cascode bias
-    s.mos(1200, 0, "M6", LVT, 20, 4, 1, "PA", "PA", "STACK_S", "VDDA", "diode at the density of M1 puts PA at V(MG)")
-    s.mos(1200, -300, "M24", PF, 8, 0.5, 1, "STACK_S", "PD", "VDDA", "VDDA", "opens the bias stack in power-down, where VCP is parked low")
-    s.mos(1200, 200, "M7", LVT, 5 * CM["pcl"], CM["pcl"], 1, "VCP", "VCP", "PA", "PA", "diode at the density of M3 and M5, so VCP = VDDA - 2 VSG(M1)")
-    s.mos(1200, 500, "M8", NF, NS["cw"] / 2, NS["cl"], 1, "VCP", "VCN", "BIAS_X", "VSSA", "cascode, so that M20 copies at the VDS of M10")
-    s.mos(1200, 700, "M20", NF, NS["w"] / 2, NS["l"], 1, "BIAS_X", "NX", "VSSA", "VSSA", "1/20 copy of M10 sinks the bias stack")
-    s.mos(1400, 300, "M21", NF, 0.42, 8, 1, "VCP", "VCN", "START_X", "VSSA", "start-up, with M22 and M23 about 1/25 of the stack current. Without it the stack and NX can both rest at zero current")
-    s.mos(1400, 500, "M22", NF, 0.42, 8, 1, "START_X", "VCN", "START_Y", "VSSA", "start-up")
-    s.mos(1400, 700, "M23", NF, 0.42, 8, 1, "START_Y", "VCN", "VSSA", "VSSA", "start-up")
-    # NMOS mirror
-    s.mos(800, 500, "M9", NF, NS["cw"], NS["cl"], NS["nf"], "NX", "VCN", "NDIODE_X", "VSSA", "diode-side cascode, density of M12")
-    s.mos(800, 700, "M10", NF, NS["w"], NS["l"], NS["nf"], "NDIODE_X", "NX", "NDUMMY", "VSSA",
-          "NMOS diode of the wide-swing mirror. Short L keeps the gate charge that the sink draws from NX at each switch-on small")
-    s.mos(800, 900, "M11", NF, 2, 0.5, 1, "NDUMMY", "PD_B", "VSSA", "VSSA",
-          "dummy of the ramp_latch switch at half width and half current")
-    s.mos(400, 500, "M12", NF, 2 * NS["cw"], NS["cl"], 2 * NS["nf"], "CAP", "VCN", "SINK_X", "VSSA", "sink cascode, holds the VDS of M13 equal to that of M10 from CAP = 0.31 V up")
-    s.mos(400, 700, "M13", NF, 2 * NS["w"], NS["l"], 2 * NS["nf"], "SINK_X", "NX", "SINK_S", "VSSA", "sink, twice M10")
+    s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("iopin", "DRAIN"), ("ipin", "DRAIN_SENSE"),
+            ("iopin", "NIN"), ("ipin", "NIN_SENSE"), ("iopin", "MG"), ("iopin", "CAP"), ("iopin", "SINK"),
+            ("ipin", "NBIAS"), ("ipin", "PBIAS")])
+    # PMOS mirror on MG, one array of 20 um fingers
+    w, l = PM["w"], PM["l"]
+    s.mos(0, 0, "M1", PF, w, l, 20, "IN_X", "MG", "VDDA", "VDDA",
+          "input, W/L 80 puts MG near 0.38 V for 50 uA at ss_cold. 2000 um2, so that M1 and M2 match to about 1% at 1 MOhm")
+    s.mos(400, 0, "M2", PF, w / 10, l, 2, "COPY_X", "MG", "VDDA", "VDDA",
+          "copy into the NMOS side, 1/10 of M1. Its match to M1 sets the period")
+    s.mos(800, 0, "M3", PF, w / 10, l, 2, "CHARGE_X", "MG", "VDDA", "VDDA",
+          "charge source, 1/10 of M1. Its error cancels to first order in the period")
+    # cascodes at half the density of the mirror, so that every drain sits at the same VSD
+    s.mos(0, 200, "M4", PF, 10 * PM["cw"], PM["cl"], 8, "DRAIN", "VCP", "IN_X", "VDDA",
+          "input cascode. The same device and density as M5 and M6 keeps IN_X, COPY_X and CHARGE_X together")
+    s.mos(400, 200, "M5", PF, PM["cw"], PM["cl"], 1, "NIN", "VCP", "COPY_X", "VDDA", "copy cascode")
+    s.mos(800, 200, "M6", PF, PM["cw"], PM["cl"], 1, "CAP", "VCP", "CHARGE_X", "VDDA",
+          "charge cascode, keeps 0.18 V up to CAP = 1.185 V at ss_cold")
+    # cascode gate, about 0.2 V below MG
+    s.res(1200, 0, "R1", "res_high_po", 0.35, 200, "MG", "VCP", "VSSA",
+          "about 200 kOhm at 1 uA puts VCP 0.2 V below MG, so the mirror drains sit about 0.2 V below VDDA")
+    s.mos(1200, 300, "M7", NF, 2, 4, 1, "VCP", "NBIAS", "VSSA", "VSSA", "1 uA through R1")
+    s.mos(1200, -300, "M8", LVT, 4, 4, 1, "MG", "PBIAS", "VDDA", "VDDA",
+          "returns the 1 uA of R1 into MG, so the follower carries only its own bias")
+    # MG follower
+    s.mos(1600, -300, "M9", NL, PM["fw"], 1, 2, "VDDA", "DRAIN_SENSE", "MG", "MG",
+          "MG follower in its own p-well in deep n-well, because body effect at MG = 1.4 V would lift DRAIN into the input cascode at ff_hot")
+    s.mos(1600, 0, "M10", NF, PM["fbw"], 1, 2, "MG", "NX", "VSSA", "VSSA",
+          "follower bias, about the sensor current, so the MG pole tracks the input gm")
+    s.mos(1600, 300, "M11", NF, 0.42, 4, 1, "MG", "NBIAS", "VSSA", "VSSA", "bias floor for the lowest currents")
+    s.mos(2000, -300, "M12", NF, 4, 0.5, 1, "MG", "MG", "START_X", "VSSA",
+          "start-up. At release MG shares its charge with DRAIN, which is parked at VSSA, and lands near its working point")
+    s.mos(2000, 0, "M13", NF, 4, 0.5, 1, "START_X", "PD_B", "DRAIN", "VSSA", "opens the start-up path in power-down")
+    s.res(2400, -300, "R2", "res_high_po", 1, 6, "DRAIN_SENSE", "DRAIN_Z", "VSSA",
+          "about 2 kOhm, the zero that keeps 50 degrees at 10 kOhm and 100 kOhm")
+    s.mos(2400, 0, "M14", NF, PM["cdw"], 20, 4, "VSSA", "DRAIN_Z", "VSSA", "VSSA",
+          "30 pF MOS capacitor, the dominant pole of the MG loop")
+    # NMOS mirror, each side cascoded at VCN
+    s.mos(0, 600, "M15", NF, NM["cw"], NM["cl"], 1, "NIN", "VCN", "DIODE_X", "VSSA", "diode-side cascode")
+    s.mos(0, 800, "M16", NF, NM["w"], NM["l"], 4, "DIODE_X", "NX", "VSSA", "VSSA",
+          "NMOS diode, 320 um2 for about 0.6% against the sink at 1 MOhm")
+    s.mos(400, 600, "M17", NF, 2 * NM["cw"], NM["cl"], 2, "SINK", "VCN", "SINK_X", "VSSA",
+          "sink cascode, steered into CAP or the dump in ramp_latch")
+    s.mos(400, 800, "M18", NF, 2 * NM["w"], NM["l"], 8, "SINK_X", "NX", "VSSA", "VSSA", "sink, twice M16, never switched")
+    # NX follower
+    s.mos(800, 600, "M19", NL, 40, 1, 2, "VDDA", "NIN_SENSE", "NX", "VSSA",
+          "NX follower. NIN sits a VGS above NX, so the diode cascode keeps its headroom at ff_hot, where NX is near 0.11 V. lvt and wide, so NIN stays under the copy cascode at ss_cold and 50 uA")
+    s.mos(800, 900, "M20", NF, 40, 1, 2, "NX", "NX", "VSSA", "VSSA", "NX load, about twice the diode current, damps the NX loop")
+    s.mos(1200, 900, "M21", NF, 0.42, 4, 1, "NX", "NBIAS", "VSSA", "VSSA", "bias floor of the NX follower")
+    s.res(800, 1200, "R3", "res_high_po", 1, 20, "NIN_SENSE", "NIN_Z", "VSSA", "about 6 kOhm, zero of the NX loop")
+    s.mos(1200, 1200, "M22", NF, 60, 10, 2, "VSSA", "NIN_Z", "VSSA", "VSSA", "5 pF MOS capacitor, dominant pole of the NX loop")
     # NMOS cascode bias
-    s.mos(1600, 0, "M14", LVT, 20, 4, 1, "VCN", "MG", "VDDA", "VDDA", "1/20 copy feeds the NMOS cascode bias")
-    s.mos(1600, 500, "M15", NF, CM["nbw"], CM["nbl"], 1, "VCN", "VCN", "VSSA", "VSSA",
-          "weak diode, 1/12 of the cascode density, leaves M10 and M13 0.1 V to 0.17 V")
+    s.mos(1600, 600, "M23", PF, 4, 1, 1, "BIAS_X", "MG", "VDDA", "VDDA", "1/20 copy feeds the NMOS cascode bias")
+    s.mos(1600, 800, "M24", PF, 8, 1, 1, "VCN", "VCP", "BIAS_X", "VDDA", "cascode of M23")
+    s.mos(1600, 1000, "M25", NF, 0.42, 1, 1, "VCN", "VCN", "VSSA", "VSSA",
+          "weak diode, about 1/12 of the cascode density, leaves M16 and M18 0.1 V to 0.17 V")
     # power-down
-    s.mos(0, 300, "M16", PF, 1, 1, 1, "MG", "PD_B", "VDDA", "VDDA", "power-down pull-up of MG turns every copy off")
-    s.mos(1200, 800, "M17", NF, 1, 4, 1, "NX", "PD", "VSSA", "VSSA", "power-down pull-down of NX, long L keeps its leakage off the 5 nA diode current")
-    s.mos(1600, 800, "M18", NF, 1, 1, 1, "VCP", "PD", "VSSA", "VSSA", "parks VCP low so that the cascodes conduct at release")
-    inverter(s, 0, 600, "M19", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
-    s.wire_cap(2000, -300, "C1", "CAP", 20)
-    s.wire_cap(2200, -300, "C2", "MG", 10)
+    s.mos(2000, 600, "M26", PF, 1, 0.5, 1, "MG", "PD_B", "VDDA", "VDDA", "power-down pull-up of MG turns every copy off")
+    s.mos(2000, 800, "M27", NF, 1, 0.5, 1, "DRAIN_SENSE", "PD", "VSSA", "VSSA",
+          "parks DRAIN at VSSA, so SENSE cannot overshoot at release")
+    s.mos(2000, 1000, "M28", NF, 1, 1, 1, "NX", "PD", "VSSA", "VSSA", "power-down pull-down of NX")
+    s.mos(2000, 1200, "M29", NF, 1, 1, 1, "NIN_SENSE", "PD", "VSSA", "VSSA", "power-down pull-down of NIN")
+    s.mos(2000, 1400, "M30", NF, 1, 1, 1, "VCN", "PD", "VSSA", "VSSA", "power-down pull-down of VCN")
+    inverter(s, 2400, 600, "M31", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
+    s.wire_cap(2800, -300, "C1", "CAP", 20)
+    s.wire_cap(3000, -300, "C2", "MG", 20)
     s.write(f"{OUT}/sensor_mirror.sch")
 
 
@@ -184,7 +216,7 @@ def comparator_lo():
 
 def ramp_latch():
     s = Sheet()
-    s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("iopin", "CAP"), ("iopin", "SINK_S"),
+    s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("iopin", "CAP"), ("iopin", "SINK"),
             ("ipin", "HI"), ("ipin", "LO"), ("opin", "OSC")])
     L = 0.5
     inverter(s, 0, 0, "M1", "PD", "PD_B", 1, 1, L, "PD_B inverter", "PD_B inverter")
@@ -211,8 +243,11 @@ def ramp_latch():
     inverter(s, 1900, 0, "M19", "CHARGE", "OSC_B", 2, 1, L, "OSC buffer", "OSC buffer")
     inverter(s, 2100, 0, "M21", "OSC_B", "OSC", 4, 2, L, "OSC driver for 20 fF and a logic input",
              "OSC driver")
-    s.mos(300, 600, "M23", NF, 4, 0.5, 1, "SINK_S", "D", "VSSA", "VSSA",
-          "sink switch, about 5 mV at 10 uA, matched by the half-width dummy in sensor_mirror")
+    # sink steering, never off while PD is low
+    s.mos(300, 600, "M23", NF, 4, 0.5, 1, "CAP", "D", "SINK", "VSSA",
+          "steers the sink into CAP while D is high. It works as a cascode, so CAP sees no switch charge from the sink gate")
+    s.mos(500, 600, "M25", NF, 4, 0.5, 1, "VDDA", "CHARGE", "SINK", "VSSA",
+          "steers the sink into the dump at VDDA while charging. CHARGE is low in power-down, so both steering gates are low")
     s.mos(700, 600, "M24", NF, 1, 2, 1, "CAP", "PD", "VSSA", "VSSA",
           "power-down clamp of CAP, L=2 keeps its leakage far below 20 pA")
     s.two(1100, 600, "sky130_fd_pr/cap_mim_m3_1.sym", "name=C1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X",

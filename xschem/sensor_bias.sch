@@ -83,16 +83,16 @@ C {lab_pin.sym} -20 320 0 1 {name=l26 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 320 0 0 {name=l28 sig_type=std_logic lab=VDDA}
 T {Supply switch for the tail and output sources. Cuts about 14 nA of lvt leakage in power-down at ff_hot. Wide, so it drops under 10 mV.} -60 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 320 0 0 {name=M8 W=20 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=M8 W=4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 350 0 0 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 320 0 1 {name=l30 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=SUPPLY_SW}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {Tail copy of the sensor current, 1/20 of the mirror input by W/L. Keeps OTA bandwidth in step with the SENSE pole. At 33 MOhm, ff_hot, the mirror input has only a few mV of VSD and this copy carries about four times its share, so the share is kept low.} 340 370 0 0 0.2 0.2 {}
+T {Tail copy of the sensor current, 1/20 of the mirror input by W/L, regular Vt like every device on MG. Keeps OTA bandwidth in step with the SENSE pole. Short L keeps its gate off the MG line.} 340 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 320 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,11 +282,11 @@ C {lab_pin.sym} 1180 1280 0 1 {name=l107 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1220 1250 0 0 {name=l108 sig_type=std_logic lab=REF5}
 C {lab_pin.sym} 1220 1280 0 0 {name=l109 sig_type=std_logic lab=VDDA}
 T {Replica floor stack.} 1140 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1280 0 0 {name=M23 W=20 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1280 0 0 {name=M23 W=4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1310 0 0 {name=l110 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 1580 1280 0 1 {name=l111 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 1620 1250 0 0 {name=l112 sig_type=std_logic lab=SUPPLY_SW}
