@@ -76,7 +76,7 @@ def inverter(sheet, x, y, name, a, z, wp, wn, l, why_p, why_n, vdd="VDDA", vss="
 LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 LO_N = "nfet_01v8"
 NL = "nfet_01v8_lvt"
-PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180)
+PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180, sw=0.42, sl=1)
 NM = dict(w=80, l=4, cw=20, cl=1)
 CH = dict(tail=10, hitail=8, pw=0.5, pl=1, nw=0.42, nl=1.68, lw=2, ll=1, lpw=0.5, lpl=1, lin=10, lil=1)
 
@@ -115,6 +115,13 @@ def sensor_mirror():
     s.mos(2000, -300, "M12", NF, 4, 0.5, 1, "MG", "MG", "START_X", "VSSA",
           "start-up. At release MG shares its charge with DRAIN, which is parked at VSSA, and lands near its working point")
     s.mos(2000, 0, "M13", NF, 4, 0.5, 1, "START_X", "PD_B", "DRAIN", "VSSA", "opens the start-up path in power-down")
+    s.mos(2800, 600, "M32", PF, 1, 0.5, 1, "START_P", "PD", "VDDA", "VDDA", "cuts the start-up detector in power-down")
+    s.mos(2800, 800, "M33", PF, 2, 0.5, 1, "START_G", "DRAIN", "START_P", "VDDA",
+          "start-up detector, on only while DRAIN is more than a threshold below VDDA, which never happens once the loop runs")
+    s.mos(2800, 1000, "M34", NF, 1, 0.5, 1, "START_G", "PD", "VSSA", "VSSA", "start-up reset in power-down")
+    s.mos(3200, 1000, "M35", NF, 0.42, 4, 1, "START_G", "NBIAS", "VSSA", "VSSA", "start-up release, about 0.2 uA")
+    s.mos(3200, 800, "M36", NF, PM["sw"], PM["sl"], 1, "MG", "START_G", "VSSA", "VSSA",
+          "start-up pull-down of MG. Without it MG settles a threshold above DRAIN after release, the input carries only the sensor current and DRAIN stays at SENSE")
     s.res(2400, -300, "R2", "res_high_po", 1, 6, "DRAIN_SENSE", "DRAIN_Z", "VSSA",
           "about 2 kOhm, the zero that keeps 50 degrees at 10 kOhm and 100 kOhm")
     s.mos(2400, 0, "M14", NF, PM["cdw"], 20, 4, "VSSA", "DRAIN_Z", "VSSA", "VSSA",
