@@ -114,8 +114,6 @@ def sensor_mirror():
     s.mos(1200, 800, "M17", NF, 1, 4, 1, "NX", "PD", "VSSA", "VSSA", "power-down pull-down of NX, long L keeps its leakage off the 5 nA diode current")
     s.mos(1600, 800, "M18", NF, 1, 1, 1, "VCP", "PD", "VSSA", "VSSA", "parks VCP low so that the cascodes conduct at release")
     inverter(s, 0, 600, "M19", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
-    s.wire_cap(2000, -300, "C1", "CAP", 20)
-    s.wire_cap(2200, -300, "C2", "MG", 10)
     s.write(f"{OUT}/sensor_mirror.sch")
 
 
@@ -142,8 +140,6 @@ def comparator_hi():
     s.mos(1400, -500, "M13", PF, 0.5, 0.5, 1, "N4", "PD_B", "VDDA", "VDDA", "power-down clamp, holds OUT low")
     inverter(s, 1400, -200, "M14", "N4", "OUT", 2, 1, 0.5, "output inverter", "output inverter")
     inverter(s, 1700, -200, "M16", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
-    s.wire_cap(2000, -200, "C1", "OUT", 10)
-    s.wire_cap(2000, 100, "C2", "N2", 2)
     s.write(f"{OUT}/comparator_hi.sch")
 
 
@@ -177,8 +173,6 @@ def comparator_lo():
     s.mos(1700, 0, "M18", NF, 0.42, 2, 1, "N6", "N5", "VSSA", "VSSA", "weak pull-down puts the trip near V(NC) at every corner")
     inverter(s, 2000, -300, "M19", "N6", "OUT", 2, 1, 0.5, "output inverter", "output inverter")
     inverter(s, 1700, 200, "M21", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
-    s.wire_cap(2300, -300, "C1", "OUT", 10)
-    s.wire_cap(2300, 0, "C2", "N2", 2)
     s.write(f"{OUT}/comparator_lo.sch")
 
 
@@ -217,8 +211,6 @@ def ramp_latch():
           "power-down clamp of CAP, L=2 keeps its leakage far below 20 pA")
     s.two(1100, 600, "sky130_fd_pr/cap_mim_m3_1.sym", "name=C1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X",
           "CAP", "VSSA", "integrating capacitor, 4 x 1.5 pF with the bottom plate on VSSA")
-    s.wire_cap(1500, 600, "C2", "D", 5)
-    s.wire_cap(1700, 600, "C3", "OSC", 10)
     s.write(f"{OUT}/ramp_latch.sch")
 
 
