@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= convert
 CORNER ?= tt
 
-.PHONY: all netlists schematics test pytest signoff bench demo clean
+.PHONY: all netlists schematics layout picture test pytest signoff bench demo clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,15 @@ build/xschem/osc_core.spice: $(OSC_LEAVES:%=build/xschem/%.spice) spice/osc_core
 # oscillator core schematics are generated from their sizes
 schematics:
 	$(PYTHON) tools/osc_schematics.py
+
+# oscillator core layout, drawn by a Magic script over the kit's device generators
+layout: build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl build/xschem/osc_core.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/osc_core.tcl </dev/null
+	@test -s $@ || { echo "the layout script stopped before writing $@"; exit 1; }
 
 include logic.mk
 

@@ -1,0 +1,708 @@
+# Oscillator core layout
+
+set netlist build/xschem/osc_core.spice
+set outdir build/layout
+file delete -force $outdir/cells
+file mkdir $outdir/cells
+
+# Pitches and widths in um
+set pitch 0.8
+set gap 0.55
+set spine_pitch 1.0
+set power_width 2.0
+set power_nets {VDDA VSSA}
+
+set unit_cells [dict create]
+set tracks {}
+set spines [dict create]
+set extent [dict create]
+set region ""
+
+# Paint on the 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Draw a via with the kit's procedure, centred on x y
+proc via {type x y {width 0} {height 0}} {
+    set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
+    set hw [expr {max($width, $least) / 2.0}]
+    set hh [expr {max($height, $least) / 2.0}]
+    box values [um [expr {$x - $hw}]] [um [expr {$y - $hh}]] [um [expr {$x + $hw}]] [um [expr {$y + $hh}]]
+    sky130::${type}_draw
+}
+
+# Read the leaves and the level above them
+proc read_netlist {path} {
+    global pins devices instances
+    set file [open $path]
+    set text [read $file]
+    close $file
+    regsub -all {\n\+} $text { } text
+    set pins [dict create]
+    set devices [dict create]
+    set instances [dict create]
+    set cell ""
+    foreach line [split $text "\n"] {
+        set field [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $field 0]]
+        if {$head eq ".subckt"} {
+            set cell [lindex $field 1]
+            dict set pins $cell [lrange $field 2 end]
+            continue
+        }
+        if {$head eq "" || [string index $head 0] eq "*" || [string index $head 0] eq "."} {
+            continue
+        }
+        set params [dict create]
+        set nets {}
+        set model ""
+        foreach word [lrange $field 1 end] {
+            if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } elseif {$model eq "" && [dict size $params] == 0} {
+                lappend nets $word
+            }
+        }
+        if {$cell eq "osc_core"} {
+            dict set instances [lindex $field 0] [dict create cell [lindex $nets end] nets [lrange $nets 0 end-1]]
+            continue
+        }
+        set model [lindex $nets end]
+        set name [regsub {^[Xx]} [lindex $field 0] ""]
+        dict set devices $cell $name [dict merge {nf 1 m 1} $params \
+            [dict create model [regsub {^sky130_fd_pr__} $model ""] nets [lrange $nets 0 end-1]]]
+    }
+}
+
+# Map a leaf's net to the net of the whole core
+proc net {inst local} {
+    global pins instances
+    set cell [dict get $instances $inst cell]
+    set index [lsearch -exact [dict get $pins $cell] $local]
+    if {$index < 0} {
+        return "$inst/$local"
+    }
+    return [lindex [dict get $instances $inst nets] $index]
+}
+
+proc device {inst name} {
+    global devices instances
+    return [dict get $devices [dict get $instances $inst cell] $name]
+}
+
+# Read the rectangles of a saved cell, in um
+proc mag_rects {path} {
+    set file [open $path]
+    set layer ""
+    set rects [dict create]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            dict lappend rects $layer [list [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] \
+                [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+        }
+    }
+    close $file
+    return $rects
+}
+
+proc bounds {rectlist} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rectlist {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Draw one transistor cell with the kit's generator, gate contacts on top only
+proc unit {model w l nf} {
+    global unit_cells outdir
+    set name [string map {. p} [format "%s_w%s_l%s_f%d" [string map {fet_01v8 ""} $model] $w $l $nf]]
+    if {[dict exists $unit_cells $name]} {
+        return $name
+    }
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 0
+    dict set params botc 0
+    sky130::sky130_fd_pr__${model}_draw $params
+    cellname filepath $name $outdir/cells
+    save
+    load osc_core -silent
+
+    set rects [mag_rects $outdir/cells/$name.mag]
+    set kind [string index $model 0]
+    set columns {}
+    foreach r [lsort -real -index 0 [dict get $rects ${kind}diffc]] {
+        lappend columns [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    }
+    set pads [bounds [dict get $rects polycont]]
+    set strip [bounds [dict get $rects ${kind}diffc]]
+    set all {}
+    dict for {layer list} $rects {
+        if {$layer ni {nwell checkpaint}} {
+            lappend all {*}$list
+        }
+    }
+    set box [bounds $all]
+    set well_top 0
+    if {[dict exists $rects nwell]} {
+        set well_top [lindex [bounds [dict get $rects nwell]] 3]
+    }
+    dict set unit_cells $name [dict create columns $columns \
+        bottom [expr {[lindex $strip 1] - 0.06}] \
+        pad [list [expr {[lindex $pads 0] - 0.06}] [expr {[lindex $pads 1] - 0.03}] \
+                  [expr {[lindex $pads 2] + 0.06}] [expr {[lindex $pads 3] + 0.03}]] \
+        x0 [lindex $box 0] x1 [lindex $box 2] well_top $well_top]
+    return $name
+}
+
+# Record a horizontal metal2 track of a net
+proc track {net y x0 x1} {
+    global tracks region
+    lappend tracks [list $net $y $x0 $x1 $region]
+}
+
+# Draw a substrate or well tap strip; with metal1 and a metal2 track unless only li is asked
+proc tap {kind net x0 x1 y {top m2}} {
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
+    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x0 + 0.04}] [expr {$y - 0.165}] [expr {$x1 - 0.04}] [expr {$y + 0.165}]
+    if {$top eq "li"} {
+        return
+    }
+    rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 + 0.14}] [expr {$y - 0.145}] [expr {$x1 - 0.14}] [expr {$y + 0.145}]
+    for {set x [expr {$x0 + 0.5}]} {$x < $x1 - 0.4} {set x [expr {$x + 3.0}]} {
+        via via1 $x $y
+    }
+    via via1 [expr {$x1 - 0.5}] $y
+    track $net $y $x0 $x1
+}
+
+# Place one row of transistors: tokens name device units in order, "d" a dummy
+proc row {inst tokens x0 y0} {
+    global pitch gap unit_cells
+    set count [dict create]
+    foreach token $tokens {
+        if {$token ne "d"} {
+            dict incr count $token
+        }
+    }
+
+    # Split each device into equal units
+    set cells {}
+    set body ""
+    foreach token $tokens {
+        if {$token eq "d"} {
+            lappend cells ""
+            continue
+        }
+        set dev [device $inst $token]
+        set k [dict get $count $token]
+        set nf [dict get $dev nf]
+        if {$nf % $k != 0} {
+            error "$inst $token: nf $nf does not split into $k units"
+        }
+        set w [expr {[dict get $dev w] / double($nf)}]
+        set w [format %g [expr {round($w * 1000.0) / 1000.0}]]
+        lappend cells [unit [dict get $dev model] $w [dict get $dev l] [expr {$nf / $k}]]
+        set b [net $inst [lindex [dict get $dev nets] 3]]
+        if {$body ne "" && $b ne $body} {
+            error "$inst row $tokens mixes bodies $body and $b"
+        }
+        set body $b
+    }
+
+    # Dummies copy their nearest neighbour
+    set n [llength $cells]
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $cells $i] ne ""} {
+            continue
+        }
+        foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
+            if {$j >= 0 && $j < $n && [lindex $tokens $j] ne "d"} {
+                lset cells $i [lindex $cells $j]
+                break
+            }
+        }
+    }
+    set kind [string index [lindex $cells [lsearch -not -exact $tokens d]] 0]
+
+    # Nets of every column and gate
+    set plan {}
+    set sd_nets {}
+    set gate_nets {}
+    foreach token $tokens cell $cells {
+        set ncol [llength [dict get $unit_cells $cell columns]]
+        if {$token eq "d"} {
+            set gate $body
+            set colnets [lrepeat $ncol $body]
+        } else {
+            lassign [dict get [device $inst $token] nets] d g s
+            set gate [net $inst $g]
+            set d [net $inst $d]
+            set s [net $inst $s]
+            set even [expr {$ncol % 2 == 1 ? $s : $d}]
+            set odd [expr {$ncol % 2 == 1 ? $d : $s}]
+            set colnets {}
+            for {set c 0} {$c < $ncol} {incr c} {
+                lappend colnets [expr {$c % 2 == 0 ? $even : $odd}]
+            }
+        }
+        foreach x $colnets {
+            if {$x ne $body && $x ni $sd_nets} {
+                lappend sd_nets $x
+            }
+        }
+        if {$gate ni $gate_nets} {
+            lappend gate_nets $gate
+        }
+        lappend plan [list $cell $gate $colnets]
+    }
+
+    # Heights: tap, source and drain tracks, devices, gate tracks
+    set tap_y [expr {$y0 + 0.3}]
+    set base [expr {$tap_y + [llength $sd_nets] * $pitch + 0.8}]
+    set x $x0
+    set pad_top 0
+    set well_top 0
+    set placed {}
+    foreach item $plan {
+        lassign $item cell gate colnets
+        set geometry [dict get $unit_cells $cell]
+        set tx [expr {$x - [dict get $geometry x0]}]
+        set ty [expr {$base - [dict get $geometry bottom]}]
+        box values [um $tx] [um $ty] [um $tx] [um $ty]
+        getcell $cell child 0 0 parent [um $tx] [um $ty]
+        set pad_top [expr {max($pad_top, $ty + [lindex [dict get $geometry pad] 3])}]
+        set well_top [expr {max($well_top, $ty + [dict get $geometry well_top])}]
+        lappend placed [list $tx $ty]
+        set x [expr {$x + [dict get $geometry x1] - [dict get $geometry x0] + $gap}]
+    }
+    set x1 [expr {$x - $gap}]
+    set top_tap [expr {$pad_top + 0.5}]
+    set gate_y [expr {$top_tap + 0.8}]
+
+    # Source and drain stubs down to their tracks
+    set spans [dict create]
+    foreach item $plan at $placed {
+        lassign $item cell gate colnets
+        lassign $at tx ty
+        set geometry [dict get $unit_cells $cell]
+        foreach column [dict get $geometry columns] colnet $colnets {
+            set xc [expr {$tx + $column}]
+            if {$colnet eq $body} {
+                rect m1 [expr {$xc - 0.115}] $tap_y [expr {$xc + 0.115}] [expr {$base + 0.1}]
+                continue
+            }
+            set y [expr {$tap_y + ([lsearch -exact $sd_nets $colnet] + 1) * $pitch}]
+            rect m1 [expr {$xc - 0.115}] $y [expr {$xc + 0.115}] [expr {$base + 0.1}]
+            via via1 $xc $y
+            dict lappend spans "$colnet $y" $xc
+        }
+
+        # Gate bar over the contacts and a stub up to the gate track
+        lassign [dict get $geometry pad] p0 q0 p1 q1
+        rect m1 [expr {$tx + $p0}] [expr {$ty + $q0}] [expr {$tx + $p1}] [expr {$ty + $q1}]
+        set xc [expr {$tx + ($p0 + $p1) / 2.0}]
+        set y [expr {$gate_y + [lsearch -exact $gate_nets $gate] * $pitch}]
+        rect m1 [expr {$xc - 0.13}] [expr {$ty + $q0}] [expr {$xc + 0.13}] $y
+        via via1 $xc $y
+        dict lappend spans "$gate $y" $xc
+    }
+    dict for {key xs} $spans {
+        lassign $key colnet y
+        track $colnet $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    }
+
+    # Body taps below and above the devices, joined at both ends
+    set t0 [expr {$x0 - 1.2}]
+    set t1 [expr {$x1 + 1.2}]
+    tap $kind $body $t0 $t1 $tap_y
+    tap $kind $body $t0 $t1 $top_tap li
+    foreach x [list [expr {$t0 + 0.41}] [expr {$t1 - 0.41}]] {
+        rect m1 [expr {$x - 0.145}] $tap_y [expr {$x + 0.145}] [expr {$top_tap + 0.145}]
+        via mcon $x $top_tap 0.17 0.17
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$t0 - 0.4}] [expr {$tap_y - 0.6}] [expr {$t1 + 0.4}] \
+            [expr {max($well_top, $top_tap + 0.6)}]
+    }
+    set top [expr {$gate_y + ([llength $gate_nets] - 1) * $pitch + 0.5}]
+    puts "row $inst: $tokens, [format %.1f [expr {$x1 - $x0}]] x [format %.1f [expr {$top - $y0}]] um"
+    return [list $x1 $top]
+}
+
+# Stack rows upwards from y, all starting at x; returns the region's box
+proc rows {inst x y list} {
+    set x1 $x
+    set y0 $y
+    foreach tokens $list {
+        lassign [row $inst $tokens $x $y] right top
+        set x1 [expr {max($x1, $right)}]
+        set y [expr {$top + 1.2}]
+    }
+    return [list $x $y0 $x1 [expr {$y - 1.2}]]
+}
+
+# Internal nets of an instance, in the netlist's order
+proc internal_nets {inst} {
+    global devices instances
+    set list {}
+    dict for {name dev} [dict get $devices [dict get $instances $inst cell]] {
+        foreach local [dict get $dev nets] {
+            set n [net $inst $local]
+            if {[string match "$inst/*" $n] && $n ni $list} {
+                lappend list $n
+            }
+        }
+    }
+    return $list
+}
+
+# Nets that an instance shares with the rest of the core
+proc shared_nets {inst} {
+    global devices instances
+    set list {}
+    dict for {name dev} [dict get $devices [dict get $instances $inst cell]] {
+        foreach local [dict get $dev nets] {
+            set n [net $inst $local]
+            if {![string match "$inst/*" $n] && $n ni $list} {
+                lappend list $n
+            }
+        }
+    }
+    return $list
+}
+
+# Give each net its vertical metal3 spine; a region's own copy is keyed region:net
+proc spine {key x} {
+    global spines
+    dict set spines $key $x
+}
+
+proc width_of {key} {
+    global power_nets power_width
+    return [expr {[lindex [split $key :] end] in $power_nets ? $power_width : 0.4}]
+}
+
+# Lay spines side by side from x; returns the next free x
+proc lay {x keys} {
+    global spine_pitch
+    foreach key $keys {
+        set half [expr {[width_of $key] / 2.0}]
+        set x [expr {$x + $half}]
+        spine $key $x
+        set x [expr {$x + $half + $spine_pitch - 0.4}]
+    }
+    return $x
+}
+
+proc spine_key {net region} {
+    global spines
+    if {[dict exists $spines "$region:$net"]} {
+        return "$region:$net"
+    }
+    return $net
+}
+
+# Run every track to its spine
+proc connect {} {
+    global tracks spines
+    foreach t $tracks {
+        lassign $t net y x0 x1 region
+        set key [spine_key $net $region]
+        if {![dict exists $spines $key]} {
+            error "net $net has no spine"
+        }
+        set x [dict get $spines $key]
+        rect m2 [expr {min($x0, $x - 0.2)}] [expr {$y - 0.18}] [expr {max($x1, $x + 0.2)}] [expr {$y + 0.18}]
+        via via2 $x $y [expr {[width_of $key] - 0.1}]
+        reach $key $y
+    }
+}
+
+# Draw every spine over its span
+proc draw_spines {} {
+    global spines extent
+    dict for {key x} $spines {
+        if {![dict exists $extent $key]} {
+            continue
+        }
+        lassign [dict get $extent $key] y0 y1
+        set half [expr {[width_of $key] / 2.0}]
+        rect m3 [expr {$x - $half}] [expr {$y0 - 0.3}] [expr {$x + $half}] [expr {$y1 + 0.3}]
+    }
+}
+
+# Join two spines with a metal4 strap at y
+proc strap {key0 key1 y} {
+    global spines
+    set x0 [dict get $spines $key0]
+    set x1 [dict get $spines $key1]
+    rect m4 [expr {min($x0, $x1) - 0.3}] [expr {$y - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.3}]
+    foreach key [list $key0 $key1] x [list $x0 $x1] {
+        via via3 $x $y [expr {[width_of $key] - 0.1}]
+        reach $key $y
+    }
+}
+
+# Extend a spine's span to y
+proc reach {net y} {
+    global extent
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] y0 y1
+        dict set extent $net [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
+    } else {
+        dict set extent $net [list $y $y]
+    }
+}
+
+# Draw a p+ guard ring around a box, tied to every VSSA track that crosses it
+proc guard_ring {x0 y0 x1 y1} {
+    global tracks spines
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 0.41}] \
+                            $x0 [expr {$y1 - 0.41}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + 0.41}] $y1 \
+                            [expr {$x1 - 0.41}] $y0 $x1 $y1] {
+        rect psd $a $b $c $d
+        rect li [expr {$a + 0.04}] [expr {$b + 0.04}] [expr {$c - 0.04}] [expr {$d - 0.04}]
+        rect m1 [expr {$a + 0.06}] [expr {$b + 0.06}] [expr {$c - 0.06}] [expr {$d - 0.06}]
+        rect psc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect mcon [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+    set xc [expr {$x0 + 0.205}]
+    foreach t $tracks {
+        lassign $t net y a b region
+        set x [dict get $spines [spine_key $net $region]]
+        if {$net eq "VSSA" && $y > $y0 && $y < $y1 && min($a, $x) < $xc && max($b, $x) > $xc} {
+            via via1 $xc $y
+        }
+    }
+}
+
+# Draw the MIM capacitor array with the kit's generator, lower left at x y
+proc capacitor {inst name x y} {
+    global outdir
+    set dev [device $inst $name]
+    set count [dict get $dev m]
+    set nx [expr {int(ceil(sqrt($count)))}]
+    set ny [expr {$count / $nx}]
+    if {$nx * $ny != $count} {
+        error "$inst $name: $count units do not make an array"
+    }
+    set cell mim_[string map {. p} [dict get $dev w]x[dict get $dev l]]
+    cellname create $cell
+    load $cell -silent
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w [dict get $dev w]
+    dict set params l [dict get $dev l]
+    dict set params nx $nx
+    dict set params ny $ny
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    cellname filepath $cell $outdir/cells
+    save
+    load osc_core -silent
+
+    set rects [mag_rects $outdir/cells/$cell.mag]
+    lassign [bounds [dict get $rects metal3]] m3x0 m3y0 m3x1 m3y1
+    lassign [bounds [dict get $rects metal4]] m4x0 m4y0 m4x1 m4y1
+    set tx [expr {$x - $m3x0}]
+    set ty [expr {$y - $m3y0 + 2.5}]
+    box values [um $tx] [um $ty] [um $tx] [um $ty]
+    getcell $cell child 0 0 parent [um $tx] [um $ty]
+
+    # Top plates: metal4 tabs over the plate contacts, joined by a bar above the array
+    set tabs {}
+    foreach r [dict get $rects metal4] {
+        lassign $r a b c d
+        if {$d < $m4y1 - 0.001} {
+            continue
+        }
+        foreach contact [dict get $rects mimcapcontact] {
+            if {($a + $c) / 2.0 > [lindex $contact 0] && ($a + $c) / 2.0 < [lindex $contact 2]} {
+                lappend tabs [expr {$tx + $a}] [expr {$tx + $c}]
+                break
+            }
+        }
+    }
+    set top_y [expr {$ty + $m4y1 + 1.0}]
+    set left [tcl::mathfunc::min {*}$tabs]
+    foreach {a c} $tabs {
+        rect m4 $a [expr {$ty + $m4y1 - 0.1}] $c $top_y
+    }
+    rect m4 $left [expr {$top_y - 0.5}] [tcl::mathfunc::max {*}$tabs] [expr {$top_y + 0.5}]
+
+    # Bottom plates: a metal3 bar below the array
+    set bottom_y [expr {$ty + $m3y0 - 1.5}]
+    rect m3 [expr {$tx + $m3x0}] [expr {$bottom_y - 0.5}] [expr {$tx + $m3x1}] [expr {$ty + $m3y0 + 0.01}]
+    via via3 [expr {$tx + $m3x0 + 1.0}] $bottom_y 1.0 0.4
+    set top_net [net $inst [lindex [dict get $dev nets] 0]]
+    set bottom_net [net $inst [lindex [dict get $dev nets] 1]]
+    return [list $top_net $left $top_y $bottom_net [expr {$tx + $m3x0 + 1.5}] $bottom_y [expr {$top_y + 0.5}]]
+}
+
+# Run a metal4 strip from x at y to a spine
+proc to_spine {key x y} {
+    global spines
+    set xs [dict get $spines $key]
+    rect m4 [expr {min($x, $xs) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $xs) + 0.3}] [expr {$y + 0.3}]
+    via via3 $xs $y [expr {[width_of $key] - 0.1}]
+    reach $key $y
+}
+
+# Metal resistor between two spines, body in the middle of a metal1 strap
+proc metal_resistor {inst name y} {
+    global spines region
+    set dev [device $inst $name]
+    lassign [dict get $dev nets] a b
+    set xa [dict get $spines [spine_key [net $inst $a] $region]]
+    set xb [dict get $spines [spine_key [net $inst $b] $region]]
+    set w [dict get $dev w]
+    set l [dict get $dev l]
+    set layer [string map {res_generic_m1 rm1} [dict get $dev model]]
+    if {abs($xb - $xa) < $l + 2.0} {
+        error "$inst $name: spines too close for the resistor"
+    }
+    set xm [expr {($xa + $xb) / 2.0}]
+    rect m1 $xa [expr {$y - $w / 2.0}] $xb [expr {$y + $w / 2.0}]
+    rect $layer [expr {$xm - $l / 2.0}] [expr {$y - $w / 2.0}] [expr {$xm + $l / 2.0}] [expr {$y + $w / 2.0}]
+    foreach x [list $xa $xb] local [list $a $b] {
+        via via1 $x $y
+        via via2 $x $y
+        reach [spine_key [net $inst $local] $region] $y
+    }
+}
+
+# Read the netlist
+read_netlist $netlist
+load osc_core -silent
+puts "osc_core: drawing from $netlist"
+
+# Mirror, left of the channel
+set region mirror
+lassign [rows xmirror 0 0 {
+    {d M13 M10 M13 d}
+    {d M12 M9 M12 d}
+    {M8 M20 M21 M22 M23 M15 M17 M18 M19N M11}
+    {M16 M24 M19P}
+    {M7}
+    {M5}
+    {M3}
+    {d M2 M1 M1 M4 M14 M6 d}
+}] - - mirror_x1 mirror_y1
+
+# Channel: mirror spines, shared lines, spines of the right-hand column
+set x [lay [expr {$mirror_x1 + 3.0}] [internal_nets xmirror]]
+set mirror_lines {}
+foreach n {DRAIN VDDA VSSA PD CAP SINK_S MG} {
+    if {$n in [shared_nets xmirror]} {
+        lappend mirror_lines mirror:$n
+    }
+}
+set x [lay [expr {$x + 1.0}] $mirror_lines]
+set x [lay [expr {$x + 2.0}] {VDDA VSSA PD NBIAS PBIAS VTH_HI VTH_LO CAP SINK_S HI LO OSC}]
+set inner 0
+foreach inst {xlatch xlow xhigh} {
+    set inner [expr {max($inner, [llength [internal_nets $inst]])}]
+}
+set column_x [expr {$x + 1.0 + $inner * $spine_pitch + 4.0}]
+
+# Capacitor at the foot of the right-hand column
+set region right
+lassign [capacitor xlatch C1 $column_x 0] top_net top_x top_y bottom_net bottom_x bottom_y y
+to_spine $top_net $top_x $top_y
+to_spine $bottom_net $bottom_x $bottom_y
+
+# Latch and comparators above it, each comparator in its guard ring
+set rings {}
+foreach {inst list} {
+    xlatch {
+        {M1N M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23}
+        {M1P M3 M4 M7 M8 M11 M12 M15 M16 M19P M21P}
+    }
+    xlow {
+        {d M10 M6 M4 M5 M7 M15 d M23 M24 M18 M19N M21N}
+        {d M2 M3 M3 M2 d}
+        {M17}
+        {d M8 M9 d M11 M14 M12 M13 M16 M25 M19P M21P}
+        {M1}
+    }
+    xhigh {
+        {M1}
+        {d M2 M3 M3 M2 d}
+        {d M8 M9 d M11 M12 M14N M16N}
+        {d M6 M4 M5 M7 d}
+        {M10 M13 M14P M16P M18}
+    }
+} {
+    set y [expr {$y + 4.0}]
+    lassign [rows $inst $column_x $y $list] x0 y0 x1 y1
+    lay [expr {$column_x - 4.0 - ([llength [internal_nets $inst]] - 0.5) * $spine_pitch}] \
+        [lreverse [internal_nets $inst]]
+    if {$inst ne "xlatch"} {
+        lappend rings [list [expr {$x0 - 3.0}] [expr {$y0 - 2.0}] [expr {$x1 + 3.0}] [expr {$y1 + 1.0}]]
+        set y1 [expr {$y1 + 1.0}]
+    }
+    set y $y1
+}
+set column_x1 $x1
+
+# Tracks to spines, guard rings, the mirror's strap resistor
+set region mirror
+metal_resistor xmirror R1 [expr {$mirror_y1 + 2.0}]
+connect
+foreach ring $rings {
+    guard_ring {*}$ring
+}
+
+# Join each net's two lines above the rows, and bring the ports to the top edge
+set y [expr {max($y, $mirror_y1) + 4.0}]
+foreach n {VDDA VSSA PD CAP SINK_S} {
+    if {[dict exists $spines mirror:$n]} {
+        strap mirror:$n $n $y
+        set y [expr {$y + 1.5}]
+    }
+}
+set top [expr {$y + 2.0}]
+set index 0
+foreach port [dict get $pins osc_core] {
+    incr index
+    set key [expr {[dict exists $spines $port] ? $port : "mirror:$port"}]
+    reach $key $top
+    set x [dict get $spines $key]
+    set half [expr {[width_of $key] / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$top - 0.5}]] [um [expr {$x + $half}]] [um [expr {$top + 0.3}]]
+    label $port n metal3
+    port make $index
+}
+draw_spines
+puts "osc_core: [format %.1f [expr {$column_x1 + 1.0}]] x [format %.1f [expr {$top + 0.3}]] um"
+
+# Write the layout
+select top cell
+cellname filepath osc_core $outdir
+save
+gds write $outdir/osc_core.gds
+puts "osc_core: wrote $outdir/osc_core.gds"
+quit -noprompt
