@@ -425,13 +425,58 @@ proc spine_key {net region} {
     return $net
 }
 
-# Run every track to its spine
+# Put each internal net's spine over its own tracks, clear of the spines placed before
+proc place_spines {inst} {
+    global tracks spines spine_pitch
+    set wanted {}
+    foreach n [internal_nets $inst] {
+        set mids {}
+        set ys {}
+        foreach t $tracks {
+            if {[lindex $t 0] eq $n} {
+                lappend mids [expr {([lindex $t 2] + [lindex $t 3]) / 2.0}]
+                lappend ys [lindex $t 1]
+            }
+        }
+        if {[llength $ys] < 2} {
+            continue
+        }
+        set mean [expr {[tcl::mathop::+ {*}$mids] / [llength $mids]}]
+        lappend wanted [list $n $mean [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set taken {}
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item n mean y0 y1
+        for {set k 0} {1} {incr k} {
+            set x [expr {$mean + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $spine_pitch / 2.0}]
+            set free 1
+            foreach other $taken {
+                lassign $other xo yo0 yo1
+                if {abs($x - $xo) < $spine_pitch && $y0 < $yo1 + 1.0 && $y1 > $yo0 - 1.0} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        spine $n $x
+        lappend taken [list $x $y0 $y1]
+    }
+}
+
+# Run every track to its spine; a net on one track alone needs none
 proc connect {} {
     global tracks spines
     foreach t $tracks {
         lassign $t net y x0 x1 region
         set key [spine_key $net $region]
         if {![dict exists $spines $key]} {
+            if {[llength [lsearch -all -index 0 $tracks $net]] == 1} {
+                rect m2 $x0 [expr {$y - 0.18}] $x1 [expr {$y + 0.18}]
+                continue
+            }
             error "net $net has no spine"
         }
         set x [dict get $spines $key]
@@ -491,10 +536,10 @@ proc guard_ring {x0 y0 x1 y1} {
         rect mcon [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
     }
     set xc [expr {$x0 + 0.205}]
-    foreach t $tracks {
+    foreach t [lsearch -all -inline -index 0 $tracks VSSA] {
         lassign $t net y a b region
         set x [dict get $spines [spine_key $net $region]]
-        if {$net eq "VSSA" && $y > $y0 && $y < $y1 && min($a, $x) < $xc && max($b, $x) > $xc} {
+        if {$y > $y0 && $y < $y1 && min($a, $x) < $xc && max($b, $x) > $xc} {
             via via1 $xc $y
         }
     }
@@ -581,7 +626,7 @@ proc metal_resistor {inst name y} {
     set w [dict get $dev w]
     set l [dict get $dev l]
     set layer [string map {res_generic_m1 rm1} [dict get $dev model]]
-    if {abs($xb - $xa) < $l + 2.0} {
+    if {abs($xb - $xa) < $l + 1.0} {
         error "$inst $name: spines too close for the resistor"
     }
     set xm [expr {($xa + $xb) / 2.0}]
@@ -612,21 +657,18 @@ lassign [rows xmirror 0 0 {
     {d M2 M1 M1 M4 M14 M6 d}
 }] - - mirror_x1 mirror_y1
 
-# Channel: mirror spines, shared lines, spines of the right-hand column
-set x [lay [expr {$mirror_x1 + 3.0}] [internal_nets xmirror]]
+# Channel: the lines of the mirror, then those of the right-hand column
+place_spines xmirror
+set x [expr {$mirror_x1 + 3.0}]
 set mirror_lines {}
-foreach n {DRAIN VDDA VSSA PD CAP SINK_S MG} {
+foreach n {DRAIN PD SINK_S MG VDDA CAP VSSA} {
     if {$n in [shared_nets xmirror]} {
         lappend mirror_lines mirror:$n
     }
 }
 set x [lay [expr {$x + 1.0}] $mirror_lines]
-set x [lay [expr {$x + 2.0}] {VDDA VSSA PD NBIAS PBIAS VTH_HI VTH_LO CAP SINK_S HI LO OSC}]
-set inner 0
-foreach inst {xlatch xlow xhigh} {
-    set inner [expr {max($inner, [llength [internal_nets $inst]])}]
-}
-set column_x [expr {$x + 1.0 + $inner * $spine_pitch + 4.0}]
+set x [lay [expr {$x + 2.0}] {PD NBIAS PBIAS VTH_HI VTH_LO SINK_S HI LO OSC VDDA CAP VSSA}]
+set column_x [expr {$x + 5.0}]
 
 # Capacitor at the foot of the right-hand column
 set region right
@@ -658,8 +700,7 @@ foreach {inst list} {
 } {
     set y [expr {$y + 4.0}]
     lassign [rows $inst $column_x $y $list] x0 y0 x1 y1
-    lay [expr {$column_x - 4.0 - ([llength [internal_nets $inst]] - 0.5) * $spine_pitch}] \
-        [lreverse [internal_nets $inst]]
+    place_spines $inst
     if {$inst ne "xlatch"} {
         lappend rings [list [expr {$x0 - 3.0}] [expr {$y0 - 2.0}] [expr {$x1 + 3.0}] [expr {$y1 + 1.0}]]
         set y1 [expr {$y1 + 1.0}]
