@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias_core sensor_bias sensor_mirror comparator_hi comparator_lo ramp_latch
 OSC_LEAVES := sensor_mirror comparator_hi comparator_lo ramp_latch
@@ -38,6 +39,12 @@ build/layout/osc_core.gds: layout/osc_core.tcl build/xschem/osc_core.spice
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/osc_core.tcl </dev/null
 	@test -s $@ || { echo "the layout script stopped before writing $@"; exit 1; }
+
+# picture of the layout for the documents, through KLayout's Python module
+picture: doc/osc_core_layout.png
+
+doc/osc_core_layout.png: build/layout/osc_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 include logic.mk
 
