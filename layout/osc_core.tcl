@@ -198,15 +198,10 @@ proc tap {kind net x0 x1 y {top m2}} {
     track $net $y $x0 $x1
 }
 
-# Place one row of transistors: tokens name device units in order, "d" a dummy
-proc row {inst tokens x0 y0} {
+# Place one row of transistors: tokens name device units in order, "d" a dummy, and
+# count holds how many units each device has over the whole block
+proc row {inst tokens count x0 y0} {
     global pitch gap unit_cells
-    set count [dict create]
-    foreach token $tokens {
-        if {$token ne "d"} {
-            dict incr count $token
-        }
-    }
 
     # Split each device into equal units
     set cells {}
@@ -352,12 +347,19 @@ proc row {inst tokens x0 y0} {
     return [list $x1 $top]
 }
 
-# Stack rows upwards from y, all starting at x; returns the region's box
+# Stack rows upwards from y, all starting at x; a device may spread over several rows.
+# Returns the block's box
 proc rows {inst x y list} {
+    set count [dict create]
+    foreach token [concat {*}$list] {
+        if {$token ne "d"} {
+            dict incr count $token
+        }
+    }
     set x1 $x
     set y0 $y
     foreach tokens $list {
-        lassign [row $inst $tokens $x $y] right top
+        lassign [row $inst $tokens $count $x $y] right top
         set x1 [expr {max($x1, $right)}]
         set y [expr {$top + 1.2}]
     }
@@ -604,7 +606,8 @@ proc capacitor {inst name x y} {
     via via3 [expr {$tx + $m3x0 + 1.0}] $bottom_y 1.0 0.4
     set top_net [net $inst [lindex [dict get $dev nets] 0]]
     set bottom_net [net $inst [lindex [dict get $dev nets] 1]]
-    return [list $top_net $left $top_y $bottom_net [expr {$tx + $m3x0 + 1.5}] $bottom_y [expr {$top_y + 0.5}]]
+    return [list $top_net $left $top_y $bottom_net [expr {$tx + $m3x0 + 1.5}] $bottom_y \
+        [expr {$tx + $m3x1}] [expr {$top_y + 0.5}]]
 }
 
 # Run a metal4 strip from x at y to a spine
@@ -644,9 +647,12 @@ read_netlist $netlist
 load osc_core -silent
 puts "osc_core: drawing from $netlist"
 
-# Mirror, left of the channel
+# Capacitor at the foot of the left-hand column
+lassign [capacitor xlatch C1 0 0] top_net top_x top_y bottom_net bottom_x bottom_y cap_x1 cap_top
+
+# Mirror above the capacitor, clear of the latch
 set region mirror
-lassign [rows xmirror 0 0 {
+lassign [rows xmirror 0 [expr {$cap_top + 4.0}] {
     {d M13 M10 M13 d}
     {d M12 M9 M12 d}
     {M8 M20 M21 M22 M23 M15 M17 M18 M19N M11}
@@ -655,11 +661,11 @@ lassign [rows xmirror 0 0 {
     {M5}
     {M3}
     {d M2 M1 M1 M4 M14 M6 d}
-}] - - mirror_x1 mirror_y1
+}] mirror_x0 - mirror_x1 mirror_y1
 
 # Channel: the lines of the mirror, then those of the right-hand column
 place_spines xmirror
-set x [expr {$mirror_x1 + 3.0}]
+set x [expr {max($mirror_x1, $cap_x1) + 3.0}]
 set mirror_lines {}
 foreach n {DRAIN PD SINK_S MG VDDA CAP VSSA} {
     if {$n in [shared_nets xmirror]} {
@@ -669,15 +675,13 @@ foreach n {DRAIN PD SINK_S MG VDDA CAP VSSA} {
 set x [lay [expr {$x + 1.0}] $mirror_lines]
 set x [lay [expr {$x + 2.0}] {PD NBIAS PBIAS VTH_HI VTH_LO SINK_S HI LO OSC VDDA CAP VSSA}]
 set column_x [expr {$x + 5.0}]
-
-# Capacitor at the foot of the right-hand column
-set region right
-lassign [capacitor xlatch C1 $column_x 0] top_net top_x top_y bottom_net bottom_x bottom_y y
 to_spine $top_net $top_x $top_y
 to_spine $bottom_net $bottom_x $bottom_y
 
-# Latch and comparators above it, each comparator in its guard ring
+# Right-hand column: latch and comparators, each in its guard ring
+set region right
 set rings {}
+set y -4.0
 foreach {inst list} {
     xlatch {
         {M1N M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23}
@@ -701,11 +705,8 @@ foreach {inst list} {
     set y [expr {$y + 4.0}]
     lassign [rows $inst $column_x $y $list] x0 y0 x1 y1
     place_spines $inst
-    if {$inst ne "xlatch"} {
-        lappend rings [list [expr {$x0 - 3.0}] [expr {$y0 - 2.0}] [expr {$x1 + 3.0}] [expr {$y1 + 1.0}]]
-        set y1 [expr {$y1 + 1.0}]
-    }
-    set y $y1
+    lappend rings [list [expr {$x0 - 3.0}] [expr {$y0 - 2.0}] [expr {$x1 + 3.0}] [expr {$y1 + 1.0}]]
+    set y [expr {$y1 + 1.0}]
 }
 set column_x1 $x1
 
