@@ -9,6 +9,7 @@ file mkdir $outdir/cells
 set pitch 0.8
 set gap 0.55
 set spine_pitch 1.0
+set inner_pitch 1.5
 set power_width 2.0
 set power_nets {VDDA VSSA}
 
@@ -429,7 +430,7 @@ proc spine_key {net region} {
 
 # Put each internal net's spine over its own tracks, clear of the spines placed before
 proc place_spines {inst} {
-    global tracks spines spine_pitch
+    global tracks spines inner_pitch
     set wanted {}
     foreach n [internal_nets $inst] {
         set mids {}
@@ -450,11 +451,11 @@ proc place_spines {inst} {
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item n mean y0 y1
         for {set k 0} {1} {incr k} {
-            set x [expr {$mean + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $spine_pitch / 2.0}]
+            set x [expr {$mean + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $inner_pitch / 2.0}]
             set free 1
             foreach other $taken {
                 lassign $other xo yo0 yo1
-                if {abs($x - $xo) < $spine_pitch && $y0 < $yo1 + 1.0 && $y1 > $yo0 - 1.0} {
+                if {abs($x - $xo) < $inner_pitch && $y0 < $yo1 + 1.0 && $y1 > $yo0 - 1.0} {
                     set free 0
                     break
                 }
@@ -681,6 +682,7 @@ to_spine $bottom_net $bottom_x $bottom_y
 # Right-hand column: latch and comparators, each in its guard ring
 set region right
 set rings {}
+set column_x1 $column_x
 set y -4.0
 foreach {inst list} {
     xlatch {
@@ -689,17 +691,20 @@ foreach {inst list} {
     }
     xlow {
         {d M10 M6 M4 M5 M7 M15 d M23 M24 M18 M19N M21N}
-        {d M2 M3 M3 M2 d}
-        {M17}
         {d M8 M9 d M11 M14 M12 M13 M16 M25 M19P M21P}
+        {M17}
+        {d M2 M3 M3 M2 d}
+        {M1}
         {M1}
     }
     xhigh {
         {M1}
+        {M1}
         {d M2 M3 M3 M2 d}
         {d M8 M9 d M11 M12 M14N M16N}
         {d M6 M4 M5 M7 d}
-        {M10 M13 M14P M16P M18}
+        {M10 M13 M14P M16P}
+        {M18}
     }
 } {
     set y [expr {$y + 4.0}]
@@ -707,8 +712,8 @@ foreach {inst list} {
     place_spines $inst
     lappend rings [list [expr {$x0 - 3.0}] [expr {$y0 - 2.0}] [expr {$x1 + 3.0}] [expr {$y1 + 1.0}]]
     set y [expr {$y1 + 1.0}]
+    set column_x1 [expr {max($column_x1, $x1 + 3.0)}]
 }
-set column_x1 $x1
 
 # Tracks to spines, guard rings, the mirror's strap resistor
 set region mirror
@@ -739,7 +744,7 @@ foreach port [dict get $pins osc_core] {
     port make $index
 }
 draw_spines
-puts "osc_core: [format %.1f [expr {$column_x1 + 1.0}]] x [format %.1f [expr {$top + 0.3}]] um"
+puts "osc_core: [format %.1f [expr {$column_x1 - $mirror_x0 + 1.6}]] x [format %.1f [expr {$top + 2.4}]] um"
 
 # Write the layout
 select top cell
@@ -747,4 +752,6 @@ cellname filepath osc_core $outdir
 save
 gds write $outdir/osc_core.gds
 puts "osc_core: wrote $outdir/osc_core.gds"
-quit -noprompt
+if {![info exists keep_open]} {
+    quit -noprompt
+}
