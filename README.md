@@ -101,6 +101,8 @@ While you design, `make bench BENCH=wake CORNER=ss_cold` runs one bench at one c
 | signoff | The project's sign-off. It runs every bench at the corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with d_cosim | Every analog bench, and the whole circuit with the conversion control in Icarus |
 | xschem | Netlists of the leaf cells |
+| Magic 8.3 and netgen | The osc_core layout, drawn from the kit's device generators, its extraction and LVS |
+| KLayout with its Python module | The kit's DRC deck, and the layout picture (`make picture`) |
 | Icarus Verilog 13 | The conversion control's testbench, reset test and co-simulation |
 | OpenROAD flow scripts, Yosys | The conversion control on sky130_fd_sc_hd |
 | Python 3 with NumPy and pytest | Measurements on the waveforms and their tests |
@@ -111,6 +113,7 @@ While you design, `make bench BENCH=wake CORNER=ss_cold` runs one bench at one c
 |---|---|
 | `xschem/` | Leaf cells: bias_core, sensor_bias, sensor_mirror, comparator_hi, comparator_lo, ramp_latch |
 | `spice/` | SPICE levels above the leaves: osc_core and aniro |
+| `layout/` | Magic script that draws osc_core (`make layout`) |
 | `rtl/` | conversion_control and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one per figure |
 | `tools/` | Measurements that turn waveforms into figures |

@@ -54,6 +54,57 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Latch flips with no comparator edge.** With 20 ns steps the step control missed the femtofarad latch nodes. The period benches take steps of T/4000 (see below).
 
+## Layout of the oscillator core
+
+![osc_core layout](osc_core_layout.png)
+
+osc_core is drawn by a Magic script, `layout/osc_core.tcl`, which `make layout` runs in batch to write `build/layout/osc_core.gds`. The script reads the netlist that LVS compares with (`build/xschem/osc_core.spice`), so every device takes its W, L and nf from the schematic generator. To change a size, you edit `tools/osc_schematics.py`, run `make schematics` and `make layout`, and the rows grow or shrink around the new devices. Each size is drawn once by the kit's generator as a cell of its own, with the gate contacts on top only. The script places and wires these cells. It holds no router and no general cell library.
+
+Each leaf is a stack of rows, and each row is a list of device names from left to right. A name that appears k times in a leaf is split into k units of nf/k fingers, so an interdigitated or common-centroid pattern is written out in the list (`d M2 M3 M3 M2 d`). A unit named `d` is a dummy of its neighbour's size with every terminal on the row's body net. Every unit of a row shares one body net, so a row is one well. The wiring follows one pattern everywhere:
+
+| Layer | Use |
+|---|---|
+| li, metal1 | body tap below each row (with a metal2 track) and a second tap strip above the gates, joined at the row ends |
+| metal1 | stubs from every source, drain and gate bar to its track |
+| metal2 | source and drain tracks below each row, gate tracks above it |
+| metal3 | one vertical spine for each net of a leaf, placed over its own tracks, and the lines of the shared nets in the channel |
+| metal4 | MIM top plate and its strap, straps between the two halves of the channel, capacitor strips |
+
+The floorplan keeps the matched mirror away from the latch:
+
+| Region | Contents |
+|---|---|
+| lower left | 6 pF cap_mim_m3_1, four units of 27.2 um in a 2 x 2 array, bottom plates on VSSA |
+| upper left | sensor_mirror, about 150 um square reserved |
+| middle | channel of metal3 lines, one set for the mirror and one for the right-hand column, joined by metal4 straps above the rows; the ports are labelled on these lines at the top edge |
+| right, bottom to top | ramp_latch, comparator_lo, comparator_hi, each inside a p+ guard ring on VSSA |
+
+The comparator input pairs are ABBA arrays with a dummy at each end. The loads and their mirrors are single-finger devices, so they are placed as a mirrored quad (mirror, load, load, mirror) between dummies. ramp_latch keeps its devices in one NMOS and one PMOS row, so the steering pair that replaces the sink switch only lengthens the NMOS row.
+
+### Results
+
+Each figure below is from the extracted netlist that signoff writes (`signoff extract signoff/osc_core.toml`), on the layout of this commit.
+
+| Figure | Value |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) and LVS | clean |
+| Area | 50,850 um2 |
+| Wiring capacitance on CAP | 409 fF, of which 262 fF lie between the MIM plates |
+| Wiring capacitance on MG | 183 fF |
+| Wiring capacitance on NX | 31 fF |
+| Wiring capacitance on the comparators' high-impedance nodes (N2, N4, N5, N6) | 6.5 to 14 fF each |
+
+The 262 fF between the plates comes from Magic's extraction of the kit's MIM array, which adds the metal4-to-metal3 coupling of each top plate on top of the device. It lengthens every period by about 4% in the extracted view and cancels out of ratios such as the gain match.
+
+The gain-match bench (the core alone, 5 uA and 500 nA drawn from DRAIN by kit NMOS sinks) gives:
+
+| View | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic | 0.76% | 1.58% | 1.96% |
+| extracted | 1.10% | 1.85% | 2.42% |
+
+The difference between the views is comparator delay. With the wiring capacitance of N2, N4, N5 and N6 removed from the extracted netlist, tt reads 0.77%, and with that of every comparator net removed, 0.74%. Without the wiring of the mirror it reads 1.09%. The comparators therefore need their delay budget with about 10 fF on each high-impedance node.
+
 ## Benches
 
 **Periods did not repeat within 0.05% at 100 kOhm.** With a 20 ns print step (which ngspice also takes as its largest step) and reltol 1e-4, the periods at 100 kOhm scattered by 0.15%, because the comparator trip was placed only to within a step. A step of T/4000 brings the scatter under 0.002%, at about 13 s for the wake bench. The period benches use that step. The 10 kOhm point then takes 91 s of the 180 s linearity run at tt.
