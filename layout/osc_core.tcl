@@ -63,11 +63,10 @@ proc read_netlist {path} {
         }
         set params [dict create]
         set nets {}
-        set model ""
         foreach word [lrange $field 1 end] {
             if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]} {
                 dict set params [string tolower $key] $value
-            } elseif {$model eq "" && [dict size $params] == 0} {
+            } elseif {[dict size $params] == 0} {
                 lappend nets $word
             }
         }
@@ -98,7 +97,7 @@ proc device {inst name} {
     return [dict get $devices [dict get $instances $inst cell] $name]
 }
 
-# Read the rectangles of a saved cell, in um
+# Read the rectangles of a saved cell in um; Magic saves them in units of 5 nm
 proc mag_rects {path} {
     set file [open $path]
     set layer ""
