@@ -14,6 +14,7 @@ set power_width 2.0
 set power_nets {VDDA VSSA}
 
 set unit_cells [dict create]
+set drawn {}
 set tracks {}
 set spines [dict create]
 set extent [dict create]
@@ -350,10 +351,12 @@ proc row {inst tokens count x0 y0} {
 # Stack rows upwards from y, all starting at x; a device may spread over several rows.
 # Returns the block's box
 proc rows {inst x y list} {
+    global drawn
     set count [dict create]
     foreach token [concat {*}$list] {
         if {$token ne "d"} {
             dict incr count $token
+            lappend drawn $inst/$token
         }
     }
     set x1 $x
@@ -549,7 +552,8 @@ proc guard_ring {x0 y0 x1 y1} {
 
 # Draw the MIM capacitor array with the kit's generator, lower left at x y
 proc capacitor {inst name x y} {
-    global outdir
+    global outdir drawn
+    lappend drawn $inst/$name
     set dev [device $inst $name]
     set count [dict get $dev m]
     set nx [expr {int(ceil(sqrt($count)))}]
@@ -610,6 +614,14 @@ proc capacitor {inst name x y} {
         [expr {$tx + $m3x1}] [expr {$top_y + 0.5}]]
 }
 
+# Order channel lines: the first list, the rest by name, then the last list, where
+# CAP lies between the supplies to keep it away from switching lines
+proc line_order {nets first last} {
+    set rest [lsort [lmap n $nets {expr {$n in [concat $first $last] ? [continue] : $n}}]]
+    return [concat [lmap n $first {expr {$n in $nets ? $n : [continue]}}] $rest \
+        [lmap n $last {expr {$n in $nets ? $n : [continue]}}]]
+}
+
 # Run a metal4 strip from x at y to a spine
 proc to_spine {key x y} {
     global spines
@@ -621,7 +633,8 @@ proc to_spine {key x y} {
 
 # Metal resistor between two spines, body in the middle of a metal1 strap
 proc metal_resistor {inst name y} {
-    global spines region
+    global spines region drawn
+    lappend drawn $inst/$name
     set dev [device $inst $name]
     lassign [dict get $dev nets] a b
     set xa [dict get $spines [spine_key [net $inst $a] $region]]
@@ -666,14 +679,10 @@ lassign [rows xmirror 0 [expr {$cap_top + 4.0}] {
 # Channel: the lines of the mirror, then those of the right-hand column
 place_spines xmirror
 set x [expr {max($mirror_x1, $cap_x1) + 3.0}]
-set mirror_lines {}
-foreach n {DRAIN PD SINK_S MG VDDA CAP VSSA} {
-    if {$n in [shared_nets xmirror]} {
-        lappend mirror_lines mirror:$n
-    }
-}
-set x [lay [expr {$x + 1.0}] $mirror_lines]
-set x [lay [expr {$x + 2.0}] {PD NBIAS PBIAS VTH_HI VTH_LO SINK_S HI LO OSC VDDA CAP VSSA}]
+set mirror_nets [shared_nets xmirror]
+set column_nets [lsort -unique [concat [shared_nets xlatch] [shared_nets xlow] [shared_nets xhigh] {CAP VSSA}]]
+set x [lay [expr {$x + 1.0}] [lmap n [line_order $mirror_nets {DRAIN} {MG VDDA CAP VSSA}] {string cat mirror: $n}]]
+set x [lay [expr {$x + 2.0}] [line_order $column_nets {} {VDDA CAP VSSA}]]
 set column_x [expr {$x + 5.0}]
 to_spine $top_net $top_x $top_y
 to_spine $bottom_net $bottom_x $bottom_y
@@ -716,16 +725,32 @@ foreach {inst list} {
 
 # Tracks to spines, guard rings, the mirror's strap resistor
 set region mirror
-metal_resistor xmirror R1 [expr {$mirror_y1 + 2.0}]
+set column_top $y
+set y [expr {$mirror_y1 + 2.0}]
+dict for {name dev} [dict get $devices sensor_mirror] {
+    if {[string match res_generic_m* [dict get $dev model]]} {
+        metal_resistor xmirror $name $y
+        set y [expr {$y + 2.0}]
+    }
+}
 connect
+
+# Stop if any device of the netlist is left out
+foreach inst [dict keys $instances] {
+    foreach name [dict keys [dict get $devices [dict get $instances $inst cell]]] {
+        if {"$inst/$name" ni $drawn} {
+            error "$inst $name is in the netlist but in no row"
+        }
+    }
+}
 foreach ring $rings {
     guard_ring {*}$ring
 }
 
 # Join each net's two lines above the rows, and bring the ports to the top edge
-set y [expr {max($y, $mirror_y1) + 4.0}]
-foreach n {VDDA VSSA PD CAP SINK_S} {
-    if {[dict exists $spines mirror:$n]} {
+set y [expr {max($y, $column_top) + 2.0}]
+foreach n $mirror_nets {
+    if {$n in $column_nets} {
         strap mirror:$n $n $y
         set y [expr {$y + 1.5}]
     }
