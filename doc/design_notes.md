@@ -88,7 +88,7 @@ Each figure below is from the extracted netlist that signoff writes (`signoff ex
 | Figure | Value |
 |---|---|
 | DRC (KLayout deck and Magic's full rules) and LVS | clean |
-| Area | 50,850 um2 |
+| Area | 51,245 um2 (197 x 260 um) |
 | Wiring capacitance on CAP | 409 fF, of which 262 fF lie between the MIM plates |
 | Wiring capacitance on MG | 183 fF |
 | Wiring capacitance on NX | 31 fF |
@@ -101,7 +101,7 @@ The gain-match bench (the core alone, 5 uA and 500 nA drawn from DRAIN by kit NM
 | View | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic | 0.76% | 1.58% | 1.96% |
-| extracted | 1.10% | 1.85% | 2.42% |
+| extracted | 1.10% | 1.84% | 2.42% |
 
 The difference between the views is comparator delay. With the wiring capacitance of N2, N4, N5 and N6 removed from the extracted netlist, tt reads 0.77%, and with that of every comparator net removed, 0.74%. Without the wiring of the mirror it reads 1.09%. The comparators therefore need their delay budget with about 10 fF on each high-impedance node.
 
