@@ -660,10 +660,10 @@ read_netlist $netlist
 load osc_core -silent
 puts "osc_core: drawing from $netlist"
 
-# Capacitor at the foot of the left-hand column
+# Place the capacitor at the foot of the left-hand column
 lassign [capacitor xlatch C1 0 0] top_net top_x top_y bottom_net bottom_x bottom_y cap_x1 cap_top
 
-# Mirror above the capacitor, clear of the latch
+# Stack the mirror above it, clear of the latch
 set region mirror
 lassign [rows xmirror 0 [expr {$cap_top + 4.0}] {
     {d M13 M10 M13 d}
@@ -676,7 +676,7 @@ lassign [rows xmirror 0 [expr {$cap_top + 4.0}] {
     {d M2 M1 M1 M4 M14 M6 d}
 }] mirror_x0 - mirror_x1 mirror_y1
 
-# Channel: the lines of the mirror, then those of the right-hand column
+# Lay the channel: the lines of the mirror, then those of the right-hand column
 place_spines xmirror
 set x [expr {max($mirror_x1, $cap_x1) + 3.0}]
 set mirror_nets [shared_nets xmirror]
@@ -687,7 +687,7 @@ set column_x [expr {$x + 5.0}]
 to_spine $top_net $top_x $top_y
 to_spine $bottom_net $bottom_x $bottom_y
 
-# Right-hand column: latch and comparators, each in its guard ring
+# Stack the latch and the comparators on the right, each in its guard ring
 set region right
 set rings {}
 set column_x1 $column_x
@@ -723,7 +723,7 @@ foreach {inst list} {
     set column_x1 [expr {max($column_x1, $x1 + 3.0)}]
 }
 
-# Tracks to spines, guard rings, the mirror's strap resistor
+# Draw the mirror's metal resistors and run the tracks to their spines
 set region mirror
 set column_top $y
 set y [expr {$mirror_y1 + 2.0}]
@@ -743,6 +743,8 @@ foreach inst [dict keys $instances] {
         }
     }
 }
+
+# Tie the guard rings to the VSSA tracks that cross them
 foreach ring $rings {
     guard_ring {*}$ring
 }
