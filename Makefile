@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias_core sensor_bias sensor_mirror comparator_hi comparator_lo ramp_latch
 OSC_LEAVES := sensor_mirror comparator_hi comparator_lo ramp_latch
@@ -10,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= convert
 CORNER ?= tt
 
-.PHONY: all netlists schematics test pytest signoff bench demo clean
+.PHONY: all netlists schematics layout picture test pytest signoff bench demo clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,21 @@ build/xschem/osc_core.spice: $(OSC_LEAVES:%=build/xschem/%.spice) spice/osc_core
 # oscillator core schematics are generated from their sizes
 schematics:
 	$(PYTHON) tools/osc_schematics.py
+
+# oscillator core layout, drawn by a Magic script over the kit's device generators
+layout: build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl build/xschem/osc_core.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/osc_core.tcl </dev/null
+	@test -s $@ || { echo "the layout script stopped before writing $@"; exit 1; }
+
+# picture of the layout for the documents, through KLayout's Python module
+picture: doc/osc_core_layout.png
+
+doc/osc_core_layout.png: build/layout/osc_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 include logic.mk
 
