@@ -98,16 +98,21 @@ def sensor_mirror():
     s.mos(800, 200, "M6", PF, PM["cw"], PM["cl"], 1, "CAP", "VCP", "CHARGE_X", "VDDA",
           "charge cascode, keeps 0.18 V up to CAP = 1.185 V at ss_cold")
     # cascode gate, about 0.2 V below MG
-    s.res(1200, 0, "R1", "res_high_po", 0.35, 200, "MG", "VCP", "VSSA",
-          "about 200 kOhm at 1 uA puts VCP 0.2 V below MG, so the mirror drains sit about 0.2 V below VDDA")
+    chain = ["MG", "VCP_1", "VCP_2", "VCP_3", "VCP_4", "VCP"]
+    for k, name in enumerate(["R1A", "R1B", "R1C", "R1D", "R1E"]):
+        s.res(3600 + 200 * k, -600, name, "res_high_po", 0.35, 40, chain[k], chain[k + 1], "VSSA",
+              "R1, about 200 kOhm at 1 uA, puts VCP 0.2 V below MG, so the mirror drains sit about 0.2 V below VDDA. "
+              "Five straight 40 um segments, the height of the capacitor row in the layout. The four inner heads add about 2%"
+              if k == 0 else "R1 segment")
     s.mos(1200, 300, "M7", NF, 2, 4, 1, "VCP", "NBIAS", "VSSA", "VSSA", "1 uA through R1")
     s.mos(1200, -300, "M8", LVT, 4, 4, 1, "MG", "PBIAS", "VDDA", "VDDA",
           "returns the 1 uA of R1 into MG, so the follower carries only its own bias")
     # MG follower
     s.mos(1600, -300, "M9", NL, PM["fw"], 1, 2, "VDDA", "DRAIN_SENSE", "MG", "MG",
           "MG follower in its own p-well in deep n-well, because body effect at MG = 1.4 V would lift DRAIN into the input cascode at ff_hot")
-    s.mos(1600, 0, "M10", NF, PM["fbw"], 1, 2, "MG", "NX", "VSSA", "VSSA",
-          "follower bias, about the sensor current, so the MG pole tracks the input gm")
+    s.mos(1600, 0, "M10", NF, PM["fbw"], 1, 10, "MG", "NX", "VSSA", "VSSA",
+          "follower bias, about the sensor current, so the MG pole tracks the input gm. "
+          "20 um fingers, because a 100 um finger would be out of latch-up tap reach and take a row of its own")
     s.mos(1600, 300, "M11", NF, 0.42, 4, 1, "MG", "NBIAS", "VSSA", "VSSA", "bias floor for the lowest currents")
     s.mos(2000, -300, "M12", NF, 4, 0.5, 1, "MG", "MG", "START_X", "VSSA",
           "start-up. At release MG shares its charge with DRAIN, which is parked at VSSA, and lands near its working point")
