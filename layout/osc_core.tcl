@@ -19,6 +19,7 @@ set tracks {}
 set spines [dict create]
 set extent [dict create]
 set region ""
+set keepout {0 0 0 0}
 
 # Paint on the 5 nm grid
 proc um {value} {
@@ -126,28 +127,51 @@ proc bounds {rectlist} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Draw one transistor cell with the kit's generator, gate contacts on top only
+# Draw one transistor or poly resistor cell with the kit's generator, gate contacts on top only
 proc unit {model w l nf} {
     global unit_cells outdir
     set name [string map {. p} [format "%s_w%s_l%s_f%d" [string map {fet_01v8 ""} $model] $w $l $nf]]
     if {[dict exists $unit_cells $name]} {
         return $name
     }
+    set generator sky130::sky130_fd_pr__$model
+    if {[string match res_* $model]} {
+        set generator sky130::sky130_fd_pr__${model}_0p35
+    }
     cellname create $name
     load $name -silent
     box values 0 0 0 0
-    set params [sky130::sky130_fd_pr__${model}_defaults]
+    set params [${generator}_defaults]
     dict set params w $w
     dict set params l $l
     dict set params nf $nf
     dict set params guard 0
     dict set params botc 0
-    sky130::sky130_fd_pr__${model}_draw $params
+    ${generator}_draw $params
     cellname filepath $name $outdir/cells
     save
     load osc_core -silent
 
     set rects [mag_rects $outdir/cells/$name.mag]
+    set all {}
+    dict for {layer list} $rects {
+        if {$layer ni {nwell checkpaint}} {
+            lappend all {*}$list
+        }
+    }
+    lassign [bounds $all] x0 - x1
+
+    # Resistor: the lower head is the one column, the upper head the pad
+    if {[string match res_* $model]} {
+        set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
+        lassign [lindex $heads 0] a b c d
+        lassign [lindex $heads 1] p q r s
+        dict set unit_cells $name [dict create columns [expr {($a + $c) / 2.0}] \
+            bottom [expr {$b + 0.3}] pad [list $p $q $r [expr {$s + 0.2}]] \
+            x0 $x0 x1 $x1 well_top 0]
+        return $name
+    }
+
     set kind [string index $model 0]
     set columns {}
     foreach r [lsort -real -index 0 [dict get $rects ${kind}diffc]] {
@@ -155,13 +179,6 @@ proc unit {model w l nf} {
     }
     set pads [bounds [dict get $rects polycont]]
     set strip [bounds [dict get $rects ${kind}diffc]]
-    set all {}
-    dict for {layer list} $rects {
-        if {$layer ni {nwell checkpaint}} {
-            lappend all {*}$list
-        }
-    }
-    set box [bounds $all]
     set well_top 0
     if {[dict exists $rects nwell]} {
         set well_top [lindex [bounds [dict get $rects nwell]] 3]
@@ -170,7 +187,7 @@ proc unit {model w l nf} {
         bottom [expr {[lindex $strip 1] - 0.06}] \
         pad [list [expr {[lindex $pads 0] - 0.06}] [expr {[lindex $pads 1] - 0.03}] \
                   [expr {[lindex $pads 2] + 0.06}] [expr {[lindex $pads 3] + 0.03}]] \
-        x0 [lindex $box 0] x1 [lindex $box 2] well_top $well_top]
+        x0 $x0 x1 $x1 well_top $well_top]
     return $name
 }
 
@@ -180,13 +197,14 @@ proc track {net y x0 x1} {
     lappend tracks [list $net $y $x0 $x1 $region]
 }
 
-# Draw a substrate or well tap strip; with metal1 and a metal2 track unless only li is asked
-proc tap {kind net x0 x1 y {top m2}} {
+# Draw a substrate or well tap strip, or a column of half height; with metal1 and a metal2
+# track unless only li is asked
+proc tap {kind net x0 x1 y {top m2} {half 0.205}} {
     set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
-    rect $diff $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
-    rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x0 + 0.04}] [expr {$y - 0.165}] [expr {$x1 - 0.04}] [expr {$y + 0.165}]
+    rect $diff $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y - $half + 0.12}] [expr {$x1 - 0.12}] [expr {$y + $half - 0.12}]
+    rect li [expr {$x0 + 0.04}] [expr {$y - $half + 0.04}] [expr {$x1 - 0.04}] [expr {$y + $half - 0.04}]
     if {$top eq "li"} {
         return
     }
@@ -199,8 +217,8 @@ proc tap {kind net x0 x1 y {top m2}} {
     track $net $y $x0 $x1
 }
 
-# Place one row of transistors: tokens name device units in order, "d" a dummy, and
-# count holds how many units each device has over the whole block
+# Place one row of devices: tokens name device units in order, "d" a dummy, "t" a tap
+# column, and count holds how many units each device has over the whole block
 proc row {inst tokens count x0 y0} {
     global pitch gap unit_cells
 
@@ -208,8 +226,8 @@ proc row {inst tokens count x0 y0} {
     set cells {}
     set body ""
     foreach token $tokens {
-        if {$token eq "d"} {
-            lappend cells ""
+        if {$token in {d t}} {
+            lappend cells $token
             continue
         }
         set dev [device $inst $token]
@@ -221,7 +239,7 @@ proc row {inst tokens count x0 y0} {
         set w [expr {[dict get $dev w] / double($nf)}]
         set w [format %g [expr {round($w * 1000.0) / 1000.0}]]
         lappend cells [unit [dict get $dev model] $w [dict get $dev l] [expr {$nf / $k}]]
-        set b [net $inst [lindex [dict get $dev nets] 3]]
+        set b [net $inst [lindex [dict get $dev nets] end]]
         if {$body ne "" && $b ne $body} {
             error "$inst row $tokens mixes bodies $body and $b"
         }
@@ -231,27 +249,38 @@ proc row {inst tokens count x0 y0} {
     # Dummies copy their nearest neighbour
     set n [llength $cells]
     for {set i 0} {$i < $n} {incr i} {
-        if {[lindex $cells $i] ne ""} {
+        if {[lindex $cells $i] ne "d"} {
             continue
         }
         foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
-            if {$j >= 0 && $j < $n && [lindex $tokens $j] ne "d"} {
+            if {$j >= 0 && $j < $n && [lindex $tokens $j] ni {d t}} {
                 lset cells $i [lindex $cells $j]
                 break
             }
         }
     }
-    set kind [string index [lindex $cells [lsearch -not -exact $tokens d]] 0]
+    set kind [string index [lsearch -inline -regexp $cells {^[np]_}] 0]
 
-    # Nets of every column and gate
+    # Nets of every column and gate; a resistor keeps a net on the side where the row already has it
     set plan {}
     set sd_nets {}
     set gate_nets {}
     foreach token $tokens cell $cells {
+        if {$token eq "t"} {
+            lappend plan [list t {} {}]
+            continue
+        }
         set ncol [llength [dict get $unit_cells $cell columns]]
         if {$token eq "d"} {
             set gate $body
             set colnets [lrepeat $ncol $body]
+        } elseif {[string match res_* $cell]} {
+            lassign [lmap local [dict get [device $inst $token] nets] {net $inst $local}] a b
+            if {$a in $gate_nets || $b in $sd_nets} {
+                lassign [list $b $a] a b
+            }
+            set colnets [list $a]
+            set gate $b
         } else {
             lassign [dict get [device $inst $token] nets] d g s
             set gate [net $inst $g]
@@ -275,8 +304,9 @@ proc row {inst tokens count x0 y0} {
         lappend plan [list $cell $gate $colnets]
     }
 
-    # Heights: tap, source and drain tracks, devices, gate tracks
-    set tap_y [expr {$y0 + 0.3}]
+    # Heights: tap, source and drain tracks, devices, gate tracks; an isolated well leaves room for its ring
+    set isolated [expr {$kind eq "n" && $body ne "VSSA"}]
+    set tap_y [expr {$y0 + 0.3 + 2.0 * $isolated}]
     set base [expr {$tap_y + [llength $sd_nets] * $pitch + 0.8}]
     set x $x0
     set pad_top 0
@@ -284,6 +314,11 @@ proc row {inst tokens count x0 y0} {
     set placed {}
     foreach item $plan {
         lassign $item cell gate colnets
+        if {$cell eq "t"} {
+            lappend placed $x
+            set x [expr {$x + 0.41 + $gap}]
+            continue
+        }
         set geometry [dict get $unit_cells $cell]
         set tx [expr {$x - [dict get $geometry x0]}]
         set ty [expr {$base - [dict get $geometry bottom]}]
@@ -302,6 +337,11 @@ proc row {inst tokens count x0 y0} {
     set spans [dict create]
     foreach item $plan at $placed {
         lassign $item cell gate colnets
+        if {$cell eq "t"} {
+            tap $kind $body $at [expr {$at + 0.41}] [expr {($tap_y + $top_tap) / 2.0}] li \
+                [expr {($top_tap - $tap_y) / 2.0}]
+            continue
+        }
         lassign $at tx ty
         set geometry [dict get $unit_cells $cell]
         foreach column [dict get $geometry columns] colnet $colnets {
@@ -344,6 +384,19 @@ proc row {inst tokens count x0 y0} {
             [expr {max($well_top, $top_tap + 0.6)}]
     }
     set top [expr {$gate_y + ([llength $gate_nets] - 1) * $pitch + 0.5}]
+
+    # An n row off VSSA gets its own p-well: deep n-well under it, an n-well ring tied to VDDA
+    if {$isolated} {
+        lassign [list [expr {$t0 - 0.3}] [expr {$tap_y - 0.5}] [expr {$t1 + 0.3}] [expr {$top_tap + 0.5}]] a b c d
+        rect dnwell [expr {$a - 1.03}] [expr {$b - 1.03}] [expr {$c + 1.03}] [expr {$d + 1.03}]
+        foreach {e f g h} [list [expr {$a - 1.43}] [expr {$b - 1.43}] [expr {$c + 1.43}] $b \
+                                [expr {$a - 1.43}] $d [expr {$c + 1.43}] [expr {$d + 1.43}] \
+                                [expr {$a - 1.43}] $b $a $d  $c $b [expr {$c + 1.43}] $d] {
+            rect nwell $e $f $g $h
+        }
+        tap p VDDA [expr {$a - 1.0}] [expr {$c + 1.0}] [expr {$b - 0.715}]
+        set top [expr {max($top, $d + 1.43)}]
+    }
     puts "row $inst: $tokens, [format %.1f [expr {$x1 - $x0}]] x [format %.1f [expr {$top - $y0}]] um"
     return [list $x1 $top]
 }
@@ -354,7 +407,7 @@ proc rows {inst x y list} {
     global drawn
     set count [dict create]
     foreach token [concat {*}$list] {
-        if {$token ne "d"} {
+        if {$token ni {d t}} {
             dict incr count $token
             lappend drawn $inst/$token
         }
@@ -431,8 +484,9 @@ proc spine_key {net region} {
 }
 
 # Put each internal net's spine over its own tracks, clear of the spines placed before
+# and of the capacitor's metal3 plates
 proc place_spines {inst} {
-    global tracks spines inner_pitch
+    global tracks spines inner_pitch keepout
     set wanted {}
     foreach n [internal_nets $inst] {
         set mids {}
@@ -461,6 +515,10 @@ proc place_spines {inst} {
                     set free 0
                     break
                 }
+            }
+            lassign $keepout a b c d
+            if {$x > $a - 1.0 && $x < $c + 1.0 && $y0 < $d && $y1 > $b} {
+                set free 0
             }
             if {$free} {
                 break
@@ -631,57 +689,38 @@ proc to_spine {key x y} {
     reach $key $y
 }
 
-# Metal resistor between two spines, body in the middle of a metal1 strap
-proc metal_resistor {inst name y} {
-    global spines region drawn
-    lappend drawn $inst/$name
-    set dev [device $inst $name]
-    lassign [dict get $dev nets] a b
-    set xa [dict get $spines [spine_key [net $inst $a] $region]]
-    set xb [dict get $spines [spine_key [net $inst $b] $region]]
-    set w [dict get $dev w]
-    set l [dict get $dev l]
-    set layer [string map {res_generic_m1 rm1} [dict get $dev model]]
-    if {abs($xb - $xa) < $l + 1.0} {
-        error "$inst $name: spines too close for the resistor"
-    }
-    set xm [expr {($xa + $xb) / 2.0}]
-    rect m1 $xa [expr {$y - $w / 2.0}] $xb [expr {$y + $w / 2.0}]
-    rect $layer [expr {$xm - $l / 2.0}] [expr {$y - $w / 2.0}] [expr {$xm + $l / 2.0}] [expr {$y + $w / 2.0}]
-    foreach x [list $xa $xb] local [list $a $b] {
-        via via1 $x $y
-        via via2 $x $y
-        reach [spine_key [net $inst $local] $region] $y
-    }
-}
-
 # Read the netlist
 read_netlist $netlist
 load osc_core -silent
 puts "osc_core: drawing from $netlist"
 
-# Place the capacitor at the foot of the left-hand column
-lassign [capacitor xlatch C1 0 0] top_net top_x top_y bottom_net bottom_x bottom_y cap_x1 cap_top
-
-# Stack the mirror above it, clear of the latch
+# Put the MOS capacitors and R1 in one row at the foot of the left-hand column, and the
+# MIM capacitor over them. Tap columns keep the tall fingers within latch-up reach of a tap
 set region mirror
-lassign [rows xmirror 0 [expr {$cap_top + 4.0}] {
-    {d M13 M10 M13 d}
-    {d M12 M9 M12 d}
-    {M8 M20 M21 M22 M23 M15 M17 M18 M19N M11}
-    {M16 M24 M19P}
-    {M7}
-    {M5}
-    {M3}
-    {d M2 M1 M1 M4 M14 M6 d}
-}] mirror_x0 - mirror_x1 mirror_y1
+lassign [rows xmirror 0 0 {
+    {t M14 t M14 t M14 t M14 t M22 t M22 R2 R3 R1A R1B R1C R1D R1E}
+}] - - row_x1 row_top
+lassign [capacitor xlatch C1 0 -2.5] top_net top_x top_y bottom_net bottom_x bottom_y cap_x1 cap_top
+set keepout [list 0 [expr {$bottom_y - 0.5}] $cap_x1 $top_y]
 
-# Lay the channel: the lines of the mirror, then those of the right-hand column
+# Stack the mirror above them: each array with its cascodes, M9 in its own well between NMOS rows
+lassign [rows xmirror 0 [expr {max($row_top, $cap_top) + 1.2}] {
+    {M7 M11 M21 M35 M25 M36 M12 M13 M27 M28 M29 M30 M31N M34}
+    {M9}
+    {d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d d M17 M15 M17 d M20 M19 M10}
+    {d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d d M4 M5 M4 M23 M24 M8}
+    {d M1 M1 M1 M1 M1 M3 M2 M1 M1 M1 M1 M1 d d M4 M6 M4 M26 M31P M32 M33}
+}] mirror_x0 - mirror_x1 mirror_y1
+set mirror_x1 [expr {max($mirror_x1, $row_x1)}]
+
+# Lay the channel: the lines of the mirror, then those of the right-hand column. SINK is kept
+# far from MG, and a quiet line lies between the two ends of each mirror loop
 place_spines xmirror
 set x [expr {max($mirror_x1, $cap_x1) + 3.0}]
 set mirror_nets [shared_nets xmirror]
 set column_nets [lsort -unique [concat [shared_nets xlatch] [shared_nets xlow] [shared_nets xhigh] {CAP VSSA}]]
-set x [lay [expr {$x + 1.0}] [lmap n [line_order $mirror_nets {DRAIN} {MG VDDA CAP VSSA}] {string cat mirror: $n}]]
+set x [lay [expr {$x + 1.0}] [lmap n [line_order $mirror_nets {SINK PD DRAIN NBIAS DRAIN_SENSE NIN PBIAS NIN_SENSE} \
+    {MG VDDA CAP VSSA}] {string cat mirror: $n}]]
 set x [lay [expr {$x + 2.0}] [line_order $column_nets {} {VDDA CAP VSSA}]]
 set column_x [expr {$x + 5.0}]
 to_spine $top_net $top_x $top_y
@@ -694,7 +733,7 @@ set column_x1 $column_x
 set y -4.0
 foreach {inst list} {
     xlatch {
-        {M1N M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23}
+        {M1N M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23 M25}
         {M1P M3 M4 M7 M8 M11 M12 M15 M16 M19P M21P}
     }
     xlow {
@@ -723,16 +762,7 @@ foreach {inst list} {
     set column_x1 [expr {max($column_x1, $x1 + 3.0)}]
 }
 
-# Draw the mirror's metal resistors and run the tracks to their spines
-set region mirror
-set column_top $y
-set y [expr {$mirror_y1 + 2.0}]
-dict for {name dev} [dict get $devices sensor_mirror] {
-    if {[string match res_generic_m* [dict get $dev model]]} {
-        metal_resistor xmirror $name $y
-        set y [expr {$y + 2.0}]
-    }
-}
+# Run the tracks to their spines
 connect
 
 # Stop if any device of the netlist is left out
@@ -750,7 +780,7 @@ foreach ring $rings {
 }
 
 # Join each net's two lines above the rows, and bring the ports to the top edge
-set y [expr {max($y, $column_top) + 2.0}]
+set y [expr {max($y, $mirror_y1) + 2.0}]
 foreach n $mirror_nets {
     if {$n in $column_nets} {
         strap mirror:$n $n $y
