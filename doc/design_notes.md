@@ -60,26 +60,32 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 osc_core is drawn by a Magic script, `layout/osc_core.tcl`, which `make layout` runs in batch to write `build/layout/osc_core.gds`. The script reads the netlist that LVS compares with (`build/xschem/osc_core.spice`), so every device takes its W, L and nf from the schematic generator. To change a size, you edit `tools/osc_schematics.py`, run `make schematics` and `make layout`, and the rows grow or shrink around the new devices. Each size is drawn once by the kit's generator as a cell of its own, with the gate contacts on top only. The script places and wires these cells. It holds no router and no general cell library.
 
-Each leaf is a stack of rows, and each row is a list of device names from left to right. A name that appears k times in a leaf is split into k units of nf/k fingers, so an interdigitated or common-centroid pattern is written out in the list (`d M2 M3 M3 M2 d`). A unit named `d` is a dummy of its neighbour's size with every terminal on the row's body net. Every unit of a row shares one body net, so a row is one well. The wiring follows one pattern everywhere:
+Each leaf is a stack of rows, and each row is a list of device names from left to right. A name that appears k times in a leaf is split into k units of nf/k fingers, so an interdigitated or common-centroid pattern is written out in the list (`d M2 M3 M3 M2 d`). A unit named `d` is a dummy of its neighbour's size with every terminal on the row's body net, and a unit named `t` is a tap column from the lower body tap to the upper one. A poly resistor can stand in a row like a transistor: its lower head is wired down like a drain and its upper head up like a gate, and each end goes to the side where the row already carries that net, so a chain of segments needs no spine. Every unit of a row shares one body net, so a row is one well. An NMOS row whose body is not VSSA gets its own p-well in a deep n-well, with an n-well ring tapped to VDDA. The wiring follows one pattern everywhere:
 
 | Layer | Use |
 |---|---|
-| li, metal1 | body tap below each row (with a metal2 track) and a second tap strip above the gates, joined at the row ends |
-| metal1 | stubs from every source, drain and gate bar to its track |
+| li, metal1 | body tap below each row (with a metal2 track) and a second tap strip above the gates, joined at the row ends and by the tap columns |
+| metal1 | stubs from every source, drain, gate bar and resistor head to its track |
 | metal2 | source and drain tracks below each row, gate tracks above it |
-| metal3 | one vertical spine for each net of a leaf, placed over its own tracks, and the lines of the shared nets in the channel |
+| metal3 | one vertical spine for each net of a leaf, placed over its own tracks and clear of the MIM plates, and the lines of the shared nets in the channel |
 | metal4 | MIM top plate and its strap, straps between the two halves of the channel, capacitor strips |
 
 The floorplan keeps the matched mirror away from the latch:
 
 | Region | Contents |
 |---|---|
-| lower left | 6 pF cap_mim_m3_1, four units of 27.2 um in a 2 x 2 array, bottom plates on VSSA |
-| upper left | sensor_mirror, about 150 um square reserved |
+| lower left | the capacitor row with the MOS capacitors M14 and M22 between tap columns, R2, R3 and the five segments of R1, and the 6 pF cap_mim_m3_1 (four units of 27.2 um in a 2 x 2 array, bottom plates on VSSA) over the left half of that row |
+| upper left, bottom to top | the small NMOS devices of sensor_mirror, M9 in its deep n-well, the NMOS array with its cascodes and followers, the two rows of the PMOS array with its cascodes |
 | middle | channel of metal3 lines, one set for the mirror and one for the right-hand column, joined by metal4 straps above the rows; the ports are labelled on these lines at the top edge |
 | right, bottom to top | ramp_latch, comparator_lo, comparator_hi, each inside a p+ guard ring on VSSA |
 
-The comparator input pairs are ABBA arrays with a dummy at each end. The loads and their mirrors are single-finger devices, so they are placed as a mirrored quad (mirror, load, load, mirror) between dummies. ramp_latch keeps its devices in one NMOS and one PMOS row, so the steering pair that replaces the sink switch only lengthens the NMOS row.
+M1, M2 and M3 form one common-centroid array of 1-finger units in two rows, `d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d` below and the same with M2 and M3 exchanged above, so both copies sit at the centre of the input. The cascodes M4, M5 and M6 follow in the same rows behind a second dummy. M16 and M18 form one row, `d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d`, with M15 and M17 beside them. The capacitor row is no taller than the MIM, so the MOS capacitors and R1 take only the space under and beside it, and the MIM's bottom plate on VSSA shields what lies under it from CAP. In the channel, SINK lies far from MG and a quiet line (NBIAS, PBIAS) lies between DRAIN and DRAIN_SENSE and between NIN and NIN_SENSE. These pairs are separate ports, joined one level up, and each is labelled on its own line.
+
+The comparator input pairs are ABBA arrays with a dummy at each end. The loads and their mirrors are single-finger devices, so they are placed as a mirrored quad (mirror, load, load, mirror) between dummies. ramp_latch keeps its devices in one NMOS and one PMOS row, and the steering pair M23 and M25 ends the NMOS row.
+
+Two sizes follow the layout. R1 is five straight segments of 40 um in series, the height of the capacitor row. LVS merges them, and the schematic has the same five segments, so both views carry the four inner heads (about 2% of R1). M10 has ten 20 um fingers instead of two of 100 um.
+
+**Fingers out of latch-up reach.** Magic's full rules want every n-diffusion within 15 um of a p-tap contact (LU.2). With taps only below and above the row, M14 (45 um fingers) gave 12 such errors, and M10 with two 100 um fingers gave 51 and a row 111 um high. Tap columns between the units of M14 and M22 fix the first. M10 was cut into 20 um fingers.
 
 ### Results
 
@@ -87,23 +93,15 @@ Each figure below is from the extracted netlist that signoff writes (`signoff ex
 
 | Figure | Value |
 |---|---|
-| DRC (KLayout deck and Magic's full rules) and LVS | clean |
-| Area | 51,245 um2 (197 x 260 um) |
-| Wiring capacitance on CAP | 409 fF, of which 262 fF lie between the MIM plates |
-| Wiring capacitance on MG | 183 fF |
-| Wiring capacitance on NX | 31 fF |
+| DRC (KLayout deck and Magic's full rules) and LVS | clean, 113 devices and 13 ports |
+| Area | 45,007 um2 (191 x 234 um) |
+| Wiring capacitance on CAP | 363 fF, of which about 260 fF lie between the MIM plates |
+| Wiring capacitance on MG | 324 fF |
+| Wiring capacitance on NX | 138 fF |
+| Wiring capacitance on DRAIN_SENSE | 68 fF |
 | Wiring capacitance on the comparators' high-impedance nodes (N2, N4, N5, N6) | 6.5 to 14 fF each |
 
-The 262 fF between the plates comes from Magic's extraction of the kit's MIM array, which adds the metal4-to-metal3 coupling of each top plate on top of the device. It lengthens every period by about 4% in the extracted view and cancels out of ratios such as the gain match.
-
-The gain-match bench (the core alone, 5 uA and 500 nA drawn from DRAIN by kit NMOS sinks) gives:
-
-| View | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| schematic | 0.76% | 1.58% | 1.96% |
-| extracted | 1.10% | 1.84% | 2.42% |
-
-The difference between the views is comparator delay. With the wiring capacitance of N2, N4, N5 and N6 removed from the extracted netlist, tt reads 0.77%, and with that of every comparator net removed, 0.74%. Without the wiring of the mirror it reads 1.09%. The comparators therefore need their delay budget with about 10 fF on each high-impedance node.
+The 260 fF between the plates comes from Magic's extraction of the kit's MIM array, which adds the metal4-to-metal3 coupling of each top plate on top of the device (264 fF for the array cell extracted alone). MG drives 2,400 um2 of gate and NX 1,200 um2, so their wiring is a small part of their load.
 
 ## Benches
 
