@@ -161,7 +161,7 @@ proc unit {model w l nf} {
     }
     lassign [bounds $all] x0 - x1
 
-    # Resistor: the lower head is the one column, the upper head the pad
+    # Take a resistor's lower head as its one column and its upper head as its pad
     if {[string match res_* $model]} {
         set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
         lassign [lindex $heads 0] a b c d
@@ -197,8 +197,8 @@ proc track {net y x0 x1} {
     lappend tracks [list $net $y $x0 $x1 $region]
 }
 
-# Draw a substrate or well tap strip, or a column of half height; with metal1 and a metal2
-# track unless only li is asked
+# Draw a substrate or well tap strip, or a tap column of the given half height, with metal1
+# and a metal2 track unless only li is asked
 proc tap {kind net x0 x1 y {top m2} {half 0.205}} {
     set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
@@ -261,7 +261,8 @@ proc row {inst tokens count x0 y0} {
     }
     set kind [string index [lsearch -inline -regexp $cells {^[np]_}] 0]
 
-    # Nets of every column and gate; a resistor keeps a net on the side where the row already has it
+    # Find the nets of every column and gate. A resistor turns so that each of its nets lies on the
+    # side where the row already has it
     set plan {}
     set sd_nets {}
     set gate_nets {}
@@ -304,7 +305,7 @@ proc row {inst tokens count x0 y0} {
         lappend plan [list $cell $gate $colnets]
     }
 
-    # Heights: tap, source and drain tracks, devices, gate tracks; an isolated well leaves room for its ring
+    # Heights: tap, source and drain tracks, devices, gate tracks, and an isolated well's ring
     set isolated [expr {$kind eq "n" && $body ne "VSSA"}]
     set tap_y [expr {$y0 + 0.3 + 2.0 * $isolated}]
     set base [expr {$tap_y + [llength $sd_nets] * $pitch + 0.8}]
@@ -385,7 +386,7 @@ proc row {inst tokens count x0 y0} {
     }
     set top [expr {$gate_y + ([llength $gate_nets] - 1) * $pitch + 0.5}]
 
-    # An n row off VSSA gets its own p-well: deep n-well under it, an n-well ring tied to VDDA
+    # Give an n row off VSSA its own p-well over deep n-well, inside an n-well ring tied to VDDA
     if {$isolated} {
         lassign [list [expr {$t0 - 0.3}] [expr {$tap_y - 0.5}] [expr {$t1 + 0.3}] [expr {$top_tap + 0.5}]] a b c d
         rect dnwell [expr {$a - 1.03}] [expr {$b - 1.03}] [expr {$c + 1.03}] [expr {$d + 1.03}]
@@ -703,7 +704,7 @@ lassign [rows xmirror 0 0 {
 lassign [capacitor xlatch C1 0 -2.5] top_net top_x top_y bottom_net bottom_x bottom_y cap_x1 cap_top
 set keepout [list 0 [expr {$bottom_y - 0.5}] $cap_x1 $top_y]
 
-# Stack the mirror above them: each array with its cascodes, M9 in its own well between NMOS rows
+# Stack the mirror above them, each array with its cascodes, and M9 in its own well between NMOS rows
 lassign [rows xmirror 0 [expr {max($row_top, $cap_top) + 1.2}] {
     {M7 M11 M21 M35 M25 M36 M12 M13 M27 M28 M29 M30 M31N M34}
     {M9}
