@@ -214,6 +214,40 @@ def test_post_active_subtracts_sensor_and_copies(tmp_path, capsys):
     assert "iactive_ua = 30.0000" in printed
 
 
+CORE_CURRENTS = (50e-6, 5e-6, 500e-9, 50e-9)
+
+
+def write_core_runs(folder, periods, currents=CORE_CURRENTS):
+    for name, period, current in zip(["50e-6", "5e-6", "500e-9", "50e-9"], periods, currents):
+        time, value, _ = square_wave([period] * 4, step=period / 2000, start=56e-6)
+        write_wave(folder / f"i{name}.txt", [time, value, np.full_like(time, current)])
+
+
+def test_post_core_of_an_exact_law_is_zero(tmp_path, capsys):
+    write_core_runs(tmp_path, [98.5e-12 / current + 60e-9 for current in CORE_CURRENTS])
+    measure.post_core(tmp_path, 1.8, 55e-6)
+    printed = capsys.readouterr().out
+    assert "core_dev_pct = 0.0000" in printed
+    assert "input_5e-6_ua = 5.000000" in printed
+
+
+def test_post_core_reports_a_bent_point(tmp_path, capsys):
+    periods = [98.5e-12 / current for current in CORE_CURRENTS]
+    periods[1] *= 1.02
+    write_core_runs(tmp_path, periods)
+    measure.post_core(tmp_path, 1.8, 55e-6)
+    worst = float(capsys.readouterr().out.split("core_dev_pct = ")[1])
+    # a fit through four points spreads a 2% bend over the others
+    assert 1.0 < worst < 2.0
+
+
+def test_post_core_fails_on_a_missing_run(tmp_path):
+    write_core_runs(tmp_path, [98.5e-12 / current for current in CORE_CURRENTS])
+    (tmp_path / "i50e-9.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_core(tmp_path, 1.8, 55e-6)
+
+
 def test_main_fails_on_missing_waveform(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "wake", "5e-6"]) == 1

@@ -199,6 +199,23 @@ def post_range(folder, vdd, start):
         print(f"error_pct = {abs(error):.4f}")
 
 
+def post_core(folder, vdd, start):
+    names = ["50e-6", "5e-6", "500e-9", "50e-9"]
+    inverse, periods = [], []
+    for name in names:
+        data = load_wave(Path(folder) / f"i{name}.txt", 2)
+        period, first, last = stable_period(osc_edges(data, vdd), start)
+        current = average(data[:, 0], data[:, 2], first, last)
+        if not current > 0:
+            raise MeasureError(f"input current of run {name} is not positive")
+        inverse.append(1.0 / current)
+        periods.append(period)
+        print(f"period_{name}_us = {period * 1e6:.6f}")
+        print(f"input_{name}_ua = {current * 1e6:.6f}")
+    _, _, worst = relative_fit(inverse, periods)
+    print(f"core_dev_pct = {worst:.4f}")
+
+
 def post_spread(folder, vdd, start):
     data = load_wave(Path(folder) / "spread.txt", 1)
     period, _, _ = stable_period(osc_edges(data, vdd), start)
@@ -212,6 +229,7 @@ COMMANDS = {
     "drift": lambda folder, vdd, args: post_drift(folder, vdd, float(args[0])),
     "range": lambda folder, vdd, args: post_range(folder, vdd, float(args[0])),
     "spread": lambda folder, vdd, args: post_spread(folder, vdd, float(args[0])),
+    "core": lambda folder, vdd, args: post_core(folder, vdd, float(args[0])),
 }
 
 
