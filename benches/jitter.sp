@@ -26,7 +26,7 @@ xbias_path vdda vssa pd nbias_path pbias_path bias_core
 xsensor vdda vssa pd vbias sense drain mg nbias_path pbias_path sensor_bias
 rsensor sense vssa {rsense}
 csensor sense vssa 5p
-xosc vdda vssa pd drain mg hold_high hold_low osc nbias_path pbias_path osc_core
+xosc vdda vssa pd drain drain nin nin mg hold_high hold_low osc nbias_path pbias_path osc_core
 cosc osc vssa 5f
 vhold xosc.cap vssa dc {cap_mid} ac 1
 
@@ -37,25 +37,31 @@ cw_nbias nbias_path vssa 30f
 cw_pbias pbias_path vssa 30f
 cw_sense sense vssa 10f
 
-* Hold the latch in the charge state (both thresholds above CAP) and run the sink into a 0 V source at
-* SINK_S. A closed switch there would add its own channel noise straight into the measured current.
+* Hold the latch in the charge state (both thresholds above CAP) and take the sink current from a
+* source on SINK instead of the dump. At 0.2 V below VDDA the dump device is off, so its channel
+* noise stays out of the measured current.
 vhold_high hold_high vssa 1.3
 vhold_low hold_low vssa 0.9
-vsink xosc.sink_s vssa 0
+vsink xosc.sink vssa {vdd - 0.2}
 
-* currents as volts at 1 V/A
-hcharge_hold charge_hold 0 vhold 1
-hcharge charge_current charge_hold vsink 1
-hsink sink_current 0 vsink 1
-hdown down_current 0 vhold -1
+* currents as volts at 1 V/A, the net discharge current being the sink less the charge current
+hcharge charge_current 0 vhold 1
+hsink sink_current 0 vsink -1
+hdown_hold down_hold 0 vhold -1
+hdown down_current down_hold vsink -1
 
 * A loop through a 1e12 H choke sets each CAP so that the comparator output rests at half supply, and
 * opens above a microhertz. Noise is read at the first-stage output N2, because the later stages switch
 * during a real crossing and do not filter it.
 
+* Each comparator core has a supply of its own, because its mirror carries no sensor current here
+* and its noise would otherwise reach the ramp currents through the shared 1 Ohm.
+
 * high comparator at its trip point
-xbias_high vdda vssa pd nbias_high pbias_high bias_core
-xosc_high vdda vssa pd drain_high drain_high vth_hi vth_lo osc_high nbias_high pbias_high osc_core
+vsupply_high supply_high 0 {vdd}
+rsupply_high supply_high vdda_high 1
+xbias_high vdda_high vssa pd nbias_high pbias_high bias_core
+xosc_high vdda_high vssa pd drain_high drain_high nin_high nin_high mg_high vth_hi vth_lo osc_high nbias_high pbias_high osc_core
 cosc_high osc_high vssa 5f
 vtrip_high trip_high vssa 1.16
 etrip_high ramp_high trip_high adjust_high vssa 1
@@ -65,8 +71,10 @@ lfeed_high feed_high adjust_high 1e12
 cfeed_high adjust_high vssa 1
 
 * low comparator at its trip point
-xbias_low vdda vssa pd nbias_low pbias_low bias_core
-xosc_low vdda vssa pd drain_low drain_low vth_hi vth_lo osc_low nbias_low pbias_low osc_core
+vsupply_low supply_low 0 {vdd}
+rsupply_low supply_low vdda_low 1
+xbias_low vdda_low vssa pd nbias_low pbias_low bias_core
+xosc_low vdda_low vssa pd drain_low drain_low nin_low nin_low mg_low vth_hi vth_lo osc_low nbias_low pbias_low osc_core
 cosc_low osc_low vssa 5f
 vtrip_low trip_low vssa 0.339
 etrip_low ramp_low trip_low adjust_low vssa 1
@@ -88,8 +96,8 @@ set capacitance = "$&capacitance"
 
 * check the operating point
 op
-let charge_dc = i(vhold) + i(vsink)
-let sink_dc = i(vsink)
+let charge_dc = i(vhold)
+let sink_dc = -i(vsink)
 let sense_error = abs(v(sense) - v(vbias))
 let high_error = abs(v(xosc_high.hi) - v(half))
 let low_error = abs(v(xosc_low.lo) - v(half))
@@ -103,8 +111,8 @@ set ok = "$&ok"
 
 * sweep the ramp currents across the window
 dc vhold 0.3 1.2 0.05
-let charge_sweep = i(vhold) + i(vsink)
-let discharge_sweep = -i(vhold)
+let charge_sweep = i(vhold)
+let discharge_sweep = -i(vhold) - i(vsink)
 wrdata jitter_ramp.txt charge_sweep discharge_sweep
 
 * noise of the ramp currents and comparators
