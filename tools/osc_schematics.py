@@ -67,10 +67,13 @@ def inverter(sheet, x, y, name, a, z, wp, wn, l, why_p, why_n, vdd="VDDA", vss="
     sheet.mos(x, y + 120, name + "N", "nfet_01v8", wn, l, 1, z, a, vss, vss, why_n)
 
 LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
-LO_N = "nfet_01v8"
+NLVT = "nfet_01v8_lvt"
 CM = dict(pcl=4, ncl=4, nbw=0.42, nbl=1)
 NS = dict(w=10, l=1, cw=10, cl=1, nf=1)
-CH = dict(tail=10, hitail=8, pw=0.5, pl=1, nw=0.42, nl=1.68, lw=2, ll=1, lpw=0.5, lpl=1, lin=10, lil=1)
+CH = dict(tail_w=7, pair_w=16, pair_l=2, pair_nf=4, load_l=34, tail2_w=4, pair2_w=2, pair2_l=0.5,
+          mirror_w=0.84, mirror_l=1, sink3_w=2.4, sink3_l=2)
+CL = dict(tail=6, pair_w=72, pair_l=2, pair_nf=8, load_l=45, tail2=4, pair2_w=6, pair2_l=1,
+          mirror_w=1, mirror_l=1, source3_w=8)
 
 
 def sensor_mirror():
@@ -123,27 +126,50 @@ def comparator_hi():
     s = Sheet()
     s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("ipin", "INP"), ("ipin", "INM"),
             ("opin", "OUT"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
-    pl, nl = CH["pl"], CH["nl"]
-    s.mos(400, 300, "M1", NF, 2 * CH["hitail"], 4, CH["hitail"], "TAIL", "NBIAS", "VSSA", "VSSA",
-          "tail, 8 uA from NBIAS, which keeps the L=1 loads within 20 ns at ss_cold")
-    s.mos(200, 100, "M2", NF, 10, 1, 2, "NA", "INM", "TAIL", "VSSA", "input pair, 10 um2 each for about 1.1 mV offset sigma")
-    s.mos(600, 100, "M3", NF, 10, 1, 2, "NB", "INP", "TAIL", "VSSA", "input pair, matches M2")
-    s.mos(200, -200, "M4", LVT, CH["pw"], pl, 1, "NA", "NA", "VDDA_SW", "VDDA_SW", "lvt diode load at W/L 0.5, which lowers its gm against the pair and so its share of the offset. A longer L would cost the 20 ns fast delay at ss_cold")
-    s.mos(600, -200, "M5", LVT, CH["pw"], pl, 1, "NB", "NB", "VDDA_SW", "VDDA_SW", "lvt diode load, matches M4")
-    s.mos(0, -200, "M6", LVT, CH["pw"], pl, 1, "NC", "NA", "VDDA_SW", "VDDA_SW", "mirror of M4")
-    s.mos(800, -200, "M7", LVT, CH["pw"], pl, 1, "N2", "NB", "VDDA_SW", "VDDA_SW", "mirror of M5")
-    s.mos(0, 300, "M8", NF, CH["nw"], nl, 1, "NC", "NC", "VSSA", "VSSA", "NMOS diode, its level is the balance point of N2")
-    s.mos(800, 300, "M9", NF, CH["nw"], nl, 1, "N2", "NC", "VSSA", "VSSA", "NMOS mirror")
-    s.mos(1100, -200, "M10", LVT, CH["pw"], pl, 1, "N4", "NA", "VDDA", "VDDA", "second stage load, copy of M6, so N4 also balances at V(NC)")
-    s.mos(1100, 300, "M11", NF, CH["nw"], nl, 1, "N4", "N2", "VSSA", "VSSA", "second stage, copy of M8")
-    s.mos(1100, 600, "M12", NF, 0.5, 0.5, 1, "N2", "PD", "VSSA", "VSSA", "power-down clamp of N2")
-    s.mos(400, -500, "M18", PF, 20, 0.5, 1, "VDDA_SW", "PD", "VDDA", "VDDA",
-          "header, because an lvt device leaks about 30 nA at ff_hot with VSG = 0. M10 stays on VDDA, where N4 is clamped, so the header is wide to keep its drop below 2 mV")
-    s.mos(1400, -500, "M13", PF, 0.5, 0.5, 1, "N4", "PD_B", "VDDA", "VDDA", "power-down clamp, holds OUT low")
-    inverter(s, 1400, -200, "M14", "N4", "OUT", 2, 1, 0.5, "output inverter", "output inverter")
-    inverter(s, 1700, -200, "M16", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
-    s.wire_cap(2000, -200, "C1", "OUT", 10)
-    s.wire_cap(2000, 100, "C2", "N2", 2)
+    # preamplifier with poly loads
+    s.mos(400, 300, "M1", NF, CH["tail_w"], 2, 2, "TAIL", "NBIAS", "VSSA", "VSSA",
+          "tail, about 6 uA. L = 2 keeps the channel charge that it draws through the pair at release small")
+    s.mos(200, 100, "M2", NF, CH["pair_w"], CH["pair_l"], CH["pair_nf"], "NA", "INM", "TAIL", "VSSA",
+          "input pair, 32 um2 each for 0.84 mV of pair offset sigma. L = 2 keeps its drain capacitance low")
+    s.mos(600, 100, "M3", NF, CH["pair_w"], CH["pair_l"], CH["pair_nf"], "NB", "INP", "TAIL", "VSSA",
+          "input pair, interdigitated with M2")
+    for side, (x, net) in enumerate(((200, "NA"), (600, "NB"))):
+        nets = ["VDDA"] + [f"{net}_R{k}" for k in (1, 2, 3)] + [net]
+        for k in range(4):
+            y = -1400 + 300 * k
+            s.two(x, y, "sky130_fd_pr/res_high_po.sym",
+                  f"name=R{4 * side + k + 1} W=0.35 L={CH['load_l']} model=res_high_po spiceprefix=X mult=1",
+                  nets[k], nets[k + 1],
+                  "poly load, four units of 32 kOhm in series for a common-centroid pair. A gain of 8 with a 5 ns pole, and 0.3% matching where an lvt load would add 3 mV of offset")
+            s.lab(x - 20, y, "VSSA", right=True)
+    # second stage
+    s.mos(1000, 300, "M4", NF, CH["tail2_w"], 2, 1, "TAIL2", "NBIAS", "VSSA", "VSSA",
+          "tail, 3.6 uA. A small gate, because the channel that forms at release draws charge from TAIL2 and through M5 and M6 from N2")
+    s.mos(900, 100, "M5", NF, CH["pair2_w"], CH["pair2_l"], 2, "N2", "NA", "TAIL2", "VSSA",
+          "second pair, small and fast, its offset is divided by the preamplifier gain")
+    s.mos(1100, 100, "M6", NF, CH["pair2_w"], CH["pair2_l"], 2, "NC", "NB", "TAIL2", "VSSA", "second pair, matches M5")
+    s.mos(900, -200, "M7", LVT, CH["mirror_w"], CH["mirror_l"], 2, "NC", "NC", "VDDA", "VDDA",
+          "mirror diode, its level is the balance point of N2")
+    s.mos(1100, -200, "M8", LVT, CH["mirror_w"], CH["mirror_l"], 2, "N2", "NC", "VDDA", "VDDA", "mirror, matches M7")
+    s.mos(900, -500, "M20", PF, 0.42, 0.5, 1, "NC", "PD_B", "VDDA", "VDDA",
+          "power-down clamp. With NC and N2 at VDDA, M7 and M8 see no VSD and cannot leak")
+    s.mos(1100, -500, "M11", PF, 0.42, 0.5, 1, "N2", "PD_B", "VDDA", "VDDA",
+          "power-down clamp, holds N2 high so that M9 starts off at release and HI cannot pulse")
+    # output stage and inverters
+    s.mos(1400, -500, "M15", PF, 2, 0.5, 1, "VDDA_SW", "PD", "VDDA", "VDDA",
+          "header of M9 alone. In power-down its source then floats down, where on VDDA it would leak into the N3 clamp")
+    s.mos(1400, -200, "M9", LVT, CH["mirror_w"], CH["mirror_l"], 2, "N3", "N2", "VDDA_SW", "VDDA",
+          "copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 up on the critical edge")
+    s.mos(1400, 300, "M10", NF, CH["sink3_w"], CH["sink3_l"], 1, "N3", "NBIAS", "VSSA", "VSSA",
+          "source of 2 uA, a tenth above the current of M7, so that HI waits for about 0.05 mV past VTH_HI. This keeps the slow-ramp delay positive")
+    s.mos(1400, 600, "M14", NF, 0.42, 0.5, 1, "N3", "PD", "VSSA", "VSSA", "power-down clamp, holds OUT low")
+    s.mos(1700, -200, "M12P", PF, 0.42, 0.5, 1, "N4", "N3", "VDDA", "VDDA", "first inverter, weak pull-up")
+    s.mos(1700, 100, "M12N", NLVT, 1.5, 0.5, 1, "N4", "N3", "VSSA", "VSSA",
+          "lvt pull-down sets a low trip, so N3 needs a short rise")
+    inverter(s, 2000, -200, "M13", "N4", "OUT", 1.5, 0.75, 0.5, "output inverter, drives the latch", "output inverter")
+    inverter(s, 2000, 200, "M16", "PD", "PD_B", 0.42, 0.42, 0.5, "PD_B inverter", "PD_B inverter")
+    s.wire_cap(2300, -200, "C1", "OUT", 10)
+    s.wire_cap(2300, 100, "C2", "N3", 1)
     s.write(f"{OUT}/comparator_hi.sch")
 
 
@@ -151,34 +177,47 @@ def comparator_lo():
     s = Sheet()
     s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("ipin", "INP"), ("ipin", "INM"),
             ("opin", "OUT"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
-    pl, nl = CH["lpl"], CH["ll"]
-    s.mos(400, -300, "M1", LVT, 4 * CH["tail"], 4, CH["tail"], "TAIL", "PBIAS", "VDDA", "VDDA", "tail, 10 uA from PBIAS, which keeps the L=1 PMOS stages as fast as the first cut")
-    s.mos(200, -100, "M2", LVT, CH["lin"], CH["lil"], 2, "NA", "INM", "TAIL", "TAIL", "lvt input pair in its own well, 10 um2 each")
-    s.mos(600, -100, "M3", LVT, CH["lin"], CH["lil"], 2, "NB", "INP", "TAIL", "TAIL", "input pair, matches M2")
-    s.mos(200, 200, "M4", LO_N, CH["lw"], nl, 1, "NA", "NA", "VSSA", "VSSA",
-          "diode load, W/L 2 keeps NA low enough for the lvt pair to stay saturated")
-    s.mos(600, 200, "M5", LO_N, CH["lw"], nl, 1, "NB", "NB", "VSSA", "VSSA", "diode load, matches M4")
-    s.mos(0, 200, "M6", LO_N, CH["lw"], nl, 1, "NC", "NA", "VSSA", "VSSA", "mirror of M4")
-    s.mos(800, 200, "M7", LO_N, CH["lw"], nl, 1, "N2", "NB", "VSSA", "VSSA", "mirror of M5")
-    s.mos(0, -300, "M8", LVT, CH["lpw"], pl, 1, "NC", "NC", "VDDA", "VDDA", "PMOS diode, its level is the balance point of N2")
-    s.mos(800, -300, "M9", LVT, CH["lpw"], pl, 1, "N2", "NC", "VDDA", "VDDA", "PMOS mirror")
-    s.mos(1100, 200, "M10", LO_N, CH["lw"], nl, 1, "N4", "NA", "VSSA", "VSSA", "second stage load, copy of M6, so N4 also balances at V(NC)")
-    s.mos(1100, -300, "M11", LVT, CH["lpw"], pl, 1, "N4", "N2", "VDDA", "VDDA", "second stage, copy of M8")
-    s.mos(800, -600, "M12", PF, 0.5, 0.5, 1, "N2", "PD_B", "VDDA", "VDDA", "power-down clamp of N2")
-    s.mos(200, 500, "M23", NF, 0.5, 0.5, 1, "NA", "PD", "VSSA", "VSSA", "power-down clamp of NA")
-    s.mos(1700, -600, "M25", PF, 4, 0.5, 1, "VDDA_SW", "PD", "VDDA", "VDDA",
-          "header of M17, which would leak about 30 nA at ff_hot with VSG = 0")
-    s.mos(600, 500, "M24", NF, 0.5, 0.5, 1, "NB", "PD", "VSSA", "VSSA", "power-down clamp of NB")
-    s.mos(1400, -600, "M13", PF, 0.5, 0.5, 1, "N4", "PD_B", "VDDA", "VDDA", "power-down clamp of N4")
-    s.mos(1400, -300, "M14", LVT, CH["lpw"], pl, 1, "N5", "N4", "VDDA", "VDDA", "third stage, copy of M8")
-    s.mos(1400, 200, "M15", LO_N, CH["lw"], nl, 1, "N5", "NB", "VSSA", "VSSA", "third stage load, copy of M7, gains current as INP falls")
-    s.mos(1400, -900, "M16", PF, 0.5, 0.5, 1, "N5", "PD_B", "VDDA", "VDDA", "power-down clamp, holds OUT high")
-    s.mos(1700, -300, "M17", LVT, 4 * CH["lpw"], pl, 1, "N6", "N5", "VDDA_SW", "VDDA_SW", "first inverter, lvt so that its trip tracks V(NC)")
-    s.mos(1700, 0, "M18", NF, 0.42, 2, 1, "N6", "N5", "VSSA", "VSSA", "weak pull-down puts the trip near V(NC) at every corner")
-    inverter(s, 2000, -300, "M19", "N6", "OUT", 2, 1, 0.5, "output inverter", "output inverter")
-    inverter(s, 1700, 200, "M21", "PD", "PD_B", 1, 1, 0.5, "PD_B inverter", "PD_B inverter")
+    s.mos(1000, -800, "M20", PF, 32, 0.5, 4, "VDDA_SW", "PD", "VDDA", "VDDA",
+          "header of every lvt source, which would leak about 30 nA at ff_hot with VSG = 0. Wide, because its drop comes off their VSG")
+    # preamplifier with poly loads
+    s.mos(400, -500, "M1", LVT, 4 * CL["tail"], 4, CL["tail"], "TAIL", "PBIAS", "VDDA_SW", "VDDA",
+          "tail, 5.5 uA in 4 um fingers like the PBIAS diode")
+    s.mos(200, -300, "M2", LVT, CL["pair_w"], CL["pair_l"], CL["pair_nf"], "NA", "INM", "TAIL", "VDDA",
+          "lvt input pair, 144 um2 each for 1.3 mV of pair offset sigma. Its well is on VDDA, which lifts VSG and leaves the loads 0.2 V more at ff_hot")
+    s.mos(600, -300, "M3", LVT, CL["pair_w"], CL["pair_l"], CL["pair_nf"], "NB", "INP", "TAIL", "VDDA",
+          "input pair, interdigitated with M2")
+    for side, (x, net) in enumerate(((200, "NA"), (600, "NB"))):
+        nets = [net] + [f"{net}_R{k}" for k in (1, 2, 3)] + ["VSSA"]
+        for k in range(4):
+            y = 600 + 300 * k
+            s.two(x, y, "sky130_fd_pr/res_high_po.sym",
+                  f"name=R{4 * side + k + 1} W=0.35 L={CL['load_l']} model=res_high_po spiceprefix=X mult=1",
+                  nets[k], nets[k + 1],
+                  "poly load, four units of 42 kOhm in series for a common-centroid pair. A gain of 8 that still leaves the pair 0.27 V of VSD at ff_hot")
+            s.lab(x - 20, y, "VSSA", right=True)
+    # second stage
+    s.mos(1000, -500, "M4", LVT, 4 * CL["tail2"], 4, CL["tail2"], "TAIL2", "PBIAS", "VDDA_SW", "VDDA", "tail, 3.6 uA")
+    s.mos(900, -300, "M5", LVT, CL["pair2_w"], CL["pair2_l"], 2, "N2", "NA", "TAIL2", "VDDA",
+          "second pair, 6 um2 of lvt, well on VDDA like the input pair. Its offset is divided by the preamplifier gain")
+    s.mos(1100, -300, "M6", LVT, CL["pair2_w"], CL["pair2_l"], 2, "NC", "NB", "TAIL2", "VDDA", "second pair, matches M5")
+    s.mos(900, 200, "M7", NF, CL["mirror_w"], CL["mirror_l"], 2, "NC", "NC", "VSSA", "VSSA",
+          "mirror diode, its level is the balance point of N2")
+    s.mos(1100, 200, "M8", NF, CL["mirror_w"], CL["mirror_l"], 2, "N2", "NC", "VSSA", "VSSA", "mirror, matches M7")
+    # output stage and inverters
+    s.mos(1400, 200, "M9", NF, CL["mirror_w"], CL["mirror_l"], 2, "N3", "N2", "VSSA", "VSSA",
+          "copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 down on the critical edge")
+    s.mos(1400, -500, "M10", LVT, CL["source3_w"], 4, 2, "N3", "PBIAS", "VDDA_SW", "VDDA",
+          "source at the current of M7, 1.8 uA")
+    s.mos(1100, 600, "M11", NF, 0.42, 0.5, 1, "N2", "PD", "VSSA", "VSSA",
+          "power-down clamp, holds N2 low so that M9 starts off")
+    s.mos(1700, 300, "M16", NF, 0.42, 0.5, 1, "N4", "PD", "VSSA", "VSSA",
+          "power-down clamp, holds OUT high. Every clamp pulls low, so none can charge VDDA_SW through an lvt device")
+    s.mos(1700, -300, "M12P", LVT, 1, 0.5, 1, "N4", "N3", "VDDA_SW", "VDDA_SW",
+          "first inverter, lvt pull-up sets a high trip, so N3 needs a short fall")
+    s.mos(1700, 0, "M12N", NF, 0.42, 0.5, 1, "N4", "N3", "VSSA", "VSSA", "first inverter, weak pull-down")
+    inverter(s, 2000, -300, "M13", "N4", "OUT", 1, 1, 0.5, "output inverter", "output inverter, drives the latch")
     s.wire_cap(2300, -300, "C1", "OUT", 10)
-    s.wire_cap(2300, 0, "C2", "N2", 2)
+    s.wire_cap(2300, 0, "C2", "N3", 1)
     s.write(f"{OUT}/comparator_lo.sch")
 
 
