@@ -52,7 +52,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=CAS1}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=DIODE}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSSA}
-T {Load, upper half. W/L 16 keeps its VDS above 4 UT at 1.5 nA, ff_hot, so DIODE and STAGE1 see the same load.} 1140 50 0 0 0.2 0.2 {}
+T {Load, upper half, W/L 16. Its VDS falls to 3 UT at 1.5 nA and ff_hot, but STAGE1 follows DIODE, so M6 sits at the same VDS.} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 W=16 L=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -252,7 +252,7 @@ C {lab_pin.sym} 2020 990 0 0 {name=l93 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1980 960 0 1 {name=l94 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 2020 930 0 0 {name=l95 sig_type=std_logic lab=PU}
 C {lab_pin.sym} 2020 960 0 0 {name=l96 sig_type=std_logic lab=VDDA}
-T {Caps the pull-up near 1.6 uA. M16 sinks that much at about 110 uA of pass current, which bounds the current into a shorted sensor.} 1940 1010 0 0 0.2 0.2 {}
+T {Caps the pull-up near 1.6 uA (2 uA at ff_hot). M16 sinks that much at about 110 uA of pass current, which bounds the current into a shorted sensor.} 1940 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=M47 W=3.36 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
