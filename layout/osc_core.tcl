@@ -99,18 +99,24 @@ proc device {inst name} {
     return [dict get $devices [dict get $instances $inst cell] $name]
 }
 
-# Read the rectangles of a saved cell in um; Magic saves them in units of 5 nm
+# Read the rectangles of a saved cell in um. Magic saves in units of 10 nm, or of 5 nm
+# after a "magscale 1 2" line, which it leaves out when every edge lies on the 10 nm grid
 proc mag_rects {path} {
     set file [open $path]
     set layer ""
     set rects [dict create]
+    set per_um 100.0
     foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set per_um [expr {100.0 * $denominator / $numerator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend rects $layer [list [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] \
-                [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+            dict lappend rects $layer [list [expr {$x0 / $per_um}] [expr {$y0 / $per_um}] \
+                [expr {$x1 / $per_um}] [expr {$y1 / $per_um}]]
         }
     }
     close $file
@@ -218,8 +224,9 @@ proc tap {kind net x0 x1 y {top m2} {half 0.205}} {
 }
 
 # Place one row of devices: tokens name device units in order, "d" a dummy, "t" a tap
-# column, and count holds how many units each device has over the whole block
-proc row {inst tokens count x0 y0} {
+# column, and count holds how many units each device has over the whole block. A row
+# given a centre is placed symmetrically about it
+proc row {inst tokens count x0 y0 {centre {}}} {
     global pitch gap unit_cells
 
     # Split each device into equal units
@@ -261,8 +268,27 @@ proc row {inst tokens count x0 y0} {
     }
     set kind [string index [lsearch -inline -regexp $cells {^[np]_}] 0]
 
+    # Give a row of resistors alone the substrate taps of an n row
+    if {$kind eq ""} {
+        set kind n
+    }
+
+    # Centre the row if asked
+    if {$centre ne ""} {
+        set width [expr {-$gap}]
+        foreach cell $cells {
+            if {$cell eq "t"} {
+                set width [expr {$width + 0.41 + $gap}]
+            } else {
+                set width [expr {$width + [dict get $unit_cells $cell x1] - [dict get $unit_cells $cell x0] + $gap}]
+            }
+        }
+        set x0 [expr {$centre - $width / 2.0}]
+    }
+
     # Find the nets of every column and gate. A resistor turns so that each of its nets lies on the
-    # side where the row already has it
+    # side where the row already has it, and keeps an end on the body net at the bottom, where it
+    # meets the tap
     set plan {}
     set sd_nets {}
     set gate_nets {}
@@ -277,7 +303,7 @@ proc row {inst tokens count x0 y0} {
             set colnets [lrepeat $ncol $body]
         } elseif {[string match res_* $cell]} {
             lassign [lmap local [dict get [device $inst $token] nets] {net $inst $local}] a b
-            if {$a in $gate_nets || $b in $sd_nets} {
+            if {$b eq $body || $b in $sd_nets || ($a in $gate_nets && $a ne $body)} {
                 lassign [list $b $a] a b
             }
             set colnets [list $a]
@@ -399,28 +425,35 @@ proc row {inst tokens count x0 y0} {
         set top [expr {max($top, $d + 1.43)}]
     }
     puts "row $inst: $tokens, [format %.1f [expr {$x1 - $x0}]] x [format %.1f [expr {$top - $y0}]] um"
-    return [list $x1 $top]
+    return [list $x0 $x1 $top]
 }
 
-# Stack rows upwards from y, all starting at x; a device may spread over several rows.
-# Returns the block's box
+# Stack rows upwards from y, all starting at x; a device may spread over several rows, and a
+# row that begins with "c" is centred over the rows below it. Returns the block's box
 proc rows {inst x y list} {
     global drawn
     set count [dict create]
     foreach token [concat {*}$list] {
-        if {$token ni {d t}} {
+        if {$token ni {d t c}} {
             dict incr count $token
             lappend drawn $inst/$token
         }
     }
+    set x0 $x
     set x1 $x
     set y0 $y
     foreach tokens $list {
-        lassign [row $inst $tokens $count $x $y] right top
+        set centre {}
+        if {[lindex $tokens 0] eq "c"} {
+            set tokens [lrange $tokens 1 end]
+            set centre [expr {($x + $x1) / 2.0}]
+        }
+        lassign [row $inst $tokens $count $x $y $centre] left right top
+        set x0 [expr {min($x0, $left)}]
         set x1 [expr {max($x1, $right)}]
         set y [expr {$top + 1.2}]
     }
-    return [list $x $y0 $x1 [expr {$y - 1.2}]]
+    return [list $x0 $y0 $x1 [expr {$y - 1.2}]]
 }
 
 # Internal nets of an instance, in the netlist's order
@@ -738,21 +771,17 @@ foreach {inst list} {
         {M1P M3 M4 M7 M8 M11 M12 M15 M16 M19P M21P}
     }
     xlow {
-        {d M10 M6 M4 M5 M7 M15 d M23 M24 M18 M19N M21N}
-        {d M8 M9 d M11 M14 M12 M13 M16 M25 M19P M21P}
-        {M17}
-        {d M2 M3 M3 M2 d}
-        {M1}
-        {M1}
+        {M12P}
+        {M11 d M8 M7 M9 d M16 M12N M13N}
+        {d M5 M6 d M10 M13P M4 M20 M1}
+        {d M2 M3 M3 M2 M2 M3 M3 M2 d}
+        {c d R2 R6 R5 R1 R3 R7 R8 R4 d}
     }
     xhigh {
-        {M1}
-        {M1}
-        {d M2 M3 M3 M2 d}
-        {d M8 M9 d M11 M12 M14N M16N}
-        {d M6 M4 M5 M7 d}
-        {M10 M13 M14P M16P}
-        {M18}
+        {M11 d M8 M7 M9 d M20 M15 M12P M13P M16P}
+        {d M5 M6 d M4 M10 M14 M12N M13N M16N}
+        {d M2 M3 M3 M2 d M1}
+        {c d R2 R6 R8 R4 R3 R7 R5 R1 d}
     }
 } {
     set y [expr {$y + 4.0}]
