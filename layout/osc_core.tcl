@@ -13,6 +13,9 @@ set inner_pitch 1.5
 set power_width 2.0
 set power_nets {VDDA VSSA}
 
+# Comparator nodes whose wiring adds to the delay, the costliest first
+set close_nets {N2 NC NA NB N3 N4}
+
 set unit_cells [dict create]
 set drawn {}
 set tracks {}
@@ -223,6 +226,20 @@ proc tap {kind net x0 x1 y {top m2} {half 0.205}} {
     track $net $y $x0 $x1
 }
 
+# Order tracks by the rank of their net in close_nets, keeping the order of the rest
+proc closeness {net} {
+    global close_nets
+    set rank [lsearch -exact $close_nets [lindex [split $net /] end]]
+    if {$rank < 0 || ![string match */* $net]} {
+        return [llength $close_nets]
+    }
+    return $rank
+}
+
+proc by_closeness {sign a b} {
+    return [expr {$sign * ([closeness $a] - [closeness $b])}]
+}
+
 # Place one row of devices: tokens name device units in order, "d" a dummy, "t" a tap
 # column, and count holds how many units each device has over the whole block. A row
 # given a centre is placed symmetrically about it
@@ -331,6 +348,10 @@ proc row {inst tokens count x0 y0 {centre {}}} {
         lappend plan [list $cell $gate $colnets]
     }
 
+    # Put the tracks of the comparators' fast nodes next to the devices, the most critical first
+    set sd_nets [lsort -command [list by_closeness -1] $sd_nets]
+    set gate_nets [lsort -command [list by_closeness 1] $gate_nets]
+
     # Heights: tap, source and drain tracks, devices, gate tracks, and an isolated well's ring
     set isolated [expr {$kind eq "n" && $body ne "VSSA"}]
     set tap_y [expr {$y0 + 0.3 + 2.0 * $isolated}]
@@ -424,12 +445,13 @@ proc row {inst tokens count x0 y0 {centre {}}} {
         tap p VDDA [expr {$a - 1.0}] [expr {$c + 1.0}] [expr {$b - 0.715}]
         set top [expr {max($top, $d + 1.43)}]
     }
-    puts "row $inst: $tokens, [format %.1f [expr {$x1 - $x0}]] x [format %.1f [expr {$top - $y0}]] um"
+    puts "row $inst: $tokens, [format %.1f [expr {$x1 - $x0}]] x [format %.1f [expr {$top - $y0}]] um\
+        at [format %.1f $x0], [format %.1f $y0]"
     return [list $x0 $x1 $top]
 }
 
 # Stack rows upwards from y, all starting at x; a device may spread over several rows, and a
-# row that begins with "c" is centred over the rows below it. Returns the block's box
+# row that begins with "c" is centred over the row below it. Returns the block's box
 proc rows {inst x y list} {
     global drawn
     set count [dict create]
@@ -442,13 +464,15 @@ proc rows {inst x y list} {
     set x0 $x
     set x1 $x
     set y0 $y
+    set below [list $x $x]
     foreach tokens $list {
         set centre {}
         if {[lindex $tokens 0] eq "c"} {
             set tokens [lrange $tokens 1 end]
-            set centre [expr {($x + $x1) / 2.0}]
+            set centre [expr {([lindex $below 0] + [lindex $below 1]) / 2.0}]
         }
         lassign [row $inst $tokens $count $x $y $centre] left right top
+        set below [list $left $right]
         set x0 [expr {min($x0, $left)}]
         set x1 [expr {max($x1, $right)}]
         set y [expr {$top + 1.2}]
@@ -772,14 +796,17 @@ foreach {inst list} {
     }
     xlow {
         {M12P}
-        {M11 d M8 M7 M9 d M16 M12N M13N}
-        {d M5 M6 d M10 M13P M4 M20 M1}
+        {M16 M13N M12N}
+        {M11 M8 M7 M9}
+        {M5 M6 M10 M13P M20 M4 M1}
         {d M2 M3 M3 M2 M2 M3 M3 M2 d}
         {c d R2 R6 R5 R1 R3 R7 R8 R4 d}
     }
     xhigh {
-        {M11 d M8 M7 M9 d M20 M15 M12P M13P M16P}
-        {d M5 M6 d M4 M10 M14 M12N M13N M16N}
+        {M16N M13N M12N M14 M10}
+        {M16P M13P M12P}
+        {M20 M7 M8 M11 M9 M15}
+        {M4 M6 M5}
         {d M2 M3 M3 M2 d M1}
         {c d R2 R6 R8 R4 R3 R7 R5 R1 d}
     }
