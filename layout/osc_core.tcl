@@ -804,8 +804,8 @@ foreach {inst list} {
     }
     xhigh {
         {M16N M13N M12N M14 M10}
-        {M16P M13P M12P}
-        {M20 M7 M8 M11 M9 M15}
+        {M16P M13P M12P M15}
+        {M20 M7 M8 M11 M9}
         {M4 M6 M5}
         {d M2 M3 M3 M2 d M1}
         {c d R2 R6 R8 R4 R3 R7 R5 R1 d}
