@@ -61,27 +61,29 @@ echo "comparator_delay: ramps of 0.83 V/us down to 0.83 mV/us, 4 ms"
 tran 200n 4m
 let half = v(supply)[0] / 2
 
-* Upper threshold: CAP rising through VTH_HI to OSC falling.
+* Upper threshold: CAP rising through VTH_HI to OSC falling, searched from
+* 10 us after release, because the latch is not armed while the bias lines
+* start and the first fast ramp can pass VTH_HI before that.
 * Lower threshold: CAP falling through VTH_LO to OSC rising again, both
 * searched from the upper edge on. The first ramp also passes VTH_LO on its way
 * up, where a few microvolts of kickback from the toggling comparator can dip
 * CAP back through the threshold. Each search ends where its sensor current
 * stops, so a core that is too slow fails instead of reading late edges.
 echo "comparator_delay: threshold crossings and OSC edges"
-meas tran cross_hi_fast when v(xfast.cap)=v(vth_hi_fast) rise=1 from=5u to=20u
-meas tran edge_hi_fast when v(osc_fast)=$&half fall=1 from=5u to=20u
+meas tran cross_hi_fast when v(xfast.cap)=v(vth_hi_fast) rise=1 from=15u to=20u
+meas tran edge_hi_fast when v(osc_fast)=$&half fall=1 from=cross_hi_fast to=20u
 meas tran cross_lo_fast when v(xfast.cap)=v(vth_lo_fast) fall=1 from=edge_hi_fast to=20u
 meas tran edge_lo_fast when v(osc_fast)=$&half rise=1 from=edge_hi_fast to=20u
-meas tran cross_hi_83mv when v(x83mv.cap)=v(vth_hi_83mv) rise=1 from=5u to=80u
-meas tran edge_hi_83mv when v(osc_83mv)=$&half fall=1 from=5u to=80u
+meas tran cross_hi_83mv when v(x83mv.cap)=v(vth_hi_83mv) rise=1 from=15u to=80u
+meas tran edge_hi_83mv when v(osc_83mv)=$&half fall=1 from=cross_hi_83mv to=80u
 meas tran cross_lo_83mv when v(x83mv.cap)=v(vth_lo_83mv) fall=1 from=edge_hi_83mv to=80u
 meas tran edge_lo_83mv when v(osc_83mv)=$&half rise=1 from=edge_hi_83mv to=80u
-meas tran cross_hi_8mv when v(x8mv.cap)=v(vth_hi_8mv) rise=1 from=5u to=700u
-meas tran edge_hi_8mv when v(osc_8mv)=$&half fall=1 from=5u to=700u
+meas tran cross_hi_8mv when v(x8mv.cap)=v(vth_hi_8mv) rise=1 from=15u to=700u
+meas tran edge_hi_8mv when v(osc_8mv)=$&half fall=1 from=cross_hi_8mv to=700u
 meas tran cross_lo_8mv when v(x8mv.cap)=v(vth_lo_8mv) fall=1 from=edge_hi_8mv to=700u
 meas tran edge_lo_8mv when v(osc_8mv)=$&half rise=1 from=edge_hi_8mv to=700u
-meas tran cross_hi_slow when v(xslow.cap)=v(vth_hi_slow) rise=1 from=5u to=4m
-meas tran edge_hi_slow when v(osc_slow)=$&half fall=1 from=5u to=4m
+meas tran cross_hi_slow when v(xslow.cap)=v(vth_hi_slow) rise=1 from=15u to=4m
+meas tran edge_hi_slow when v(osc_slow)=$&half fall=1 from=cross_hi_slow to=4m
 meas tran cross_lo_slow when v(xslow.cap)=v(vth_lo_slow) fall=1 from=edge_hi_slow to=4m
 meas tran edge_lo_slow when v(osc_slow)=$&half rise=1 from=edge_hi_slow to=4m
 

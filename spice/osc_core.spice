@@ -10,6 +10,6 @@ xhigh VDDA VSSA PD CAP VTH_HI HI NBIAS PBIAS comparator_hi
 xlow VDDA VSSA PD CAP VTH_LO LO NBIAS PBIAS comparator_lo
 
 * latch, steering and capacitor
-xlatch VDDA VSSA PD CAP SINK HI LO OSC ramp_latch
+xlatch VDDA VSSA PD CAP SINK HI LO OSC PBIAS ramp_latch
 
 .ends osc_core

@@ -74,10 +74,10 @@ LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NL = "nfet_01v8_lvt"
 PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180, sw=0.42, sl=1)
 NM = dict(w=80, l=4, cw=20, cl=1)
-CH = dict(tail_w=7, pair_w=16, pair_l=2, pair_nf=4, load_l=34, tail2_w=4, pair2_w=2, pair2_l=0.5,
-          mirror_w=0.84, mirror_l=1, sink3_w=2.4, sink3_l=2)
+CH = dict(tail_w=7, pair_w=16, pair_l=2, pair_nf=4, load_l=34, tail2_w=8, pair2_w=2, pair2_l=0.5,
+          mirror_w=0.84, mirror_l=1, sink3_w=4.8, sink3_l=2)
 CL = dict(tail=6, pair_w=72, pair_l=2, pair_nf=8, load_l=45, tail2=4, pair2_w=6, pair2_l=1,
-          mirror_w=1, mirror_l=1, source3_w=8)
+          mirror_w=1, mirror_l=1, source3_w=8.8)
 
 
 def sensor_mirror():
@@ -243,7 +243,7 @@ def comparator_lo():
     s.mos(1400, 200, "M9", NF, CL["mirror_w"], CL["mirror_l"], 2, "N3", "N2", "VSSA", "VSSA",
           "copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 down on the critical edge")
     s.mos(1400, -500, "M10", LVT, CL["source3_w"], 4, 2, "N3", "PBIAS", "VDDA_SW", "VDDA",
-          "source at the current of M7, 1.8 uA")
+          "source a tenth above the current of M7, about 2 uA, so that LO waits for about 0.05 mV below VTH_LO. At the balance current the trip wandered by 0.8 mV from ramp to ramp at 1 MOhm")
     s.mos(1100, 600, "M11", NF, 0.42, 0.5, 1, "N2", "PD", "VSSA", "VSSA",
           "power-down clamp, holds N2 low so that M9 starts off")
     s.mos(1700, 300, "M16", NF, 0.42, 0.5, 1, "N4", "PD", "VSSA", "VSSA",
@@ -258,14 +258,18 @@ def comparator_lo():
 def ramp_latch():
     s = Sheet()
     s.pins([("iopin", "VDDA"), ("iopin", "VSSA"), ("ipin", "PD"), ("iopin", "CAP"), ("iopin", "SINK"),
-            ("ipin", "HI"), ("ipin", "LO"), ("opin", "OSC")])
+            ("ipin", "HI"), ("ipin", "LO"), ("opin", "OSC"), ("ipin", "PBIAS")])
     L = 0.5
-    inverter(s, 0, 0, "M1", "PD", "PD_B", 1, 1, L, "PD_B inverter", "PD_B inverter")
-    # reset = NAND(LO, PD_B)
-    s.mos(300, 0, "M3", PF, 1, L, 1, "RESET", "LO", "VDDA", "VDDA", "reset NAND, RESET is high while LO is low or PD is high. L=0.5 on every gate keeps leakage low")
-    s.mos(500, 0, "M4", PF, 1, L, 1, "RESET", "PD_B", "VDDA", "VDDA", "reset NAND")
+    # arming after release
+    s.mos(0, 0, "M1", LVT, 0.42, 4, 1, "ARM", "PBIAS", "VDDA", "VDDA",
+          "arms the latch with about 0.1 uA, a tenth of the bias unit, about 2 us after PBIAS comes up at every corner. The comparators can pulse while their bias lines start, and RESET holds the charge state until then")
+    s.mos(0, 150, "M2", NF, 0.42, L, 1, "ARM", "PD", "VSSA", "VSSA", "disarms the latch in power-down")
+    s.mos(0, 300, "M26", NF, 5, 5, 1, "VSSA", "ARM", "VSSA", "VSSA", "about 200 fF on ARM")
+    # reset = NAND(LO, ARM)
+    s.mos(300, 0, "M3", PF, 1, L, 1, "RESET", "LO", "VDDA", "VDDA", "reset NAND, RESET is high while LO is low or the latch is not armed. L=0.5 on every gate keeps leakage low")
+    s.mos(500, 0, "M4", PF, 1, L, 1, "RESET", "ARM", "VDDA", "VDDA", "reset NAND")
     s.mos(300, 150, "M5", NF, 2, L, 1, "RESET", "LO", "RESET_X", "VSSA", "reset NAND")
-    s.mos(300, 300, "M6", NF, 2, L, 1, "RESET_X", "PD_B", "VSSA", "VSSA", "reset NAND")
+    s.mos(300, 300, "M6", NF, 2, L, 1, "RESET_X", "ARM", "VSSA", "VSSA", "reset NAND")
     # D = NOR(RESET, DB)
     s.mos(700, 0, "M7", PF, 2, L, 1, "D_X", "RESET", "VDDA", "VDDA", "NOR latch, D high is the discharge state. Reset wins when HI and RESET are both high")
     s.mos(700, 150, "M8", PF, 2, L, 1, "D", "DB", "D_X", "VDDA", "latch NOR, discharge side")

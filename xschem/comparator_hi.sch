@@ -79,7 +79,7 @@ C {lab_pin.sym} 600 -530 0 1 {name=l34 lab=NB_R3}
 C {lab_pin.sym} 600 -470 0 1 {name=l35 lab=NB}
 T {poly load, four units of 32 kOhm in series for a common-centroid pair. A gain of 8 with a 5 ns pole, and 0.3% matching where an lvt load would add 3 mV of offset} 640 -510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -500 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M4 W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M4 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1380 -200 0 0 {name=l70 lab=N2}
 C {lab_pin.sym} 1420 -170 0 1 {name=l71 lab=N3}
 C {lab_pin.sym} 1420 -200 0 1 {name=l72 lab=VDDA}
 T {copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 up on the critical edge} 1470 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M10 W=2.4 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M10 W=4.8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -142,7 +142,7 @@ C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=N2}
 C {lab_pin.sym} 1420 230 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 1420 200 0 1 {name=l64 lab=VSSA}
 T {copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 down on the critical edge} 1470 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M10 W=8 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M10 W=8.8 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1420 -530 0 1 {name=l65 lab=VDDA_SW}
 C {lab_pin.sym} 1380 -500 0 0 {name=l66 lab=PBIAS}
 C {lab_pin.sym} 1420 -470 0 1 {name=l67 lab=N3}
 C {lab_pin.sym} 1420 -500 0 1 {name=l68 lab=VDDA}
-T {source at the current of M7, 1.8 uA} 1470 -520 0 0 0.2 0.2 {}
+T {source a tenth above the current of M7, about 2 uA, so that LO waits for about 0.05 mV below VTH_LO. At the balance current the trip wandered by 0.8 mV from ramp to ramp at 1 MOhm} 1470 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=M11 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
