@@ -791,8 +791,8 @@ set column_x1 $column_x
 set y -4.0
 foreach {inst list} {
     xlatch {
-        {M1N M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23 M25}
-        {M1P M3 M4 M7 M8 M11 M12 M15 M16 M19P M21P}
+        {M26 M2 M5 M6 M9 M10 M13 M14 M17 M18 M19N M21N M24 M23 M25}
+        {M1 M3 M4 M7 M8 M11 M12 M15 M16 M19P M21P}
     }
     xlow {
         {M12P}
