@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. The last column names the test or run that covers each finding and what it shows now.
+The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. A review of the first cut added R11 to R13 for the changed mirror and sink, and the findings F1 to F5 from the first cut's sign-off run. M1 to M5 are faults of the changed plan that came up while it was built; the design notes give their analysis, and the circuit takes the fix in the third column. The last column names the test or run that covers each finding and what it shows now.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,68 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - OSC passes one more flop than PD, and PD overrides an OSC edge seen in the same cycle.
      - ``logic`` bench with PD at every phase of the last period. Met: the logic bench puts PD at 48 phases of the last period with three PD-to-OSC delays. The planted fault that shortens the OSC synchroniser fails the logic bench.
+   * - R11
+     - ff_hot, 33 MOhm and 10 MOhm. With DRAIN regulated, a saturated W/L 100 lvt input carries about 50 nA at zero VSG, so 15 nA would need MG above VDDA, and the 33 MOhm period reads about 72% short.
+     - high
+     - Every device on MG is pfet_01v8, the OTA's tail copies included.
+     - ``mirror_ratio`` from 15 nA to 50 uA at every corner; ``linearity`` and ``range`` at ff_hot. STATUS_R11
+   * - R12
+     - ff_hot, power-down. With NX or MG parked near their working points, the sink draws about 1 uA through the dump and the copies about 1 uA into the clamped capacitor.
+     - high
+     - MG is clamped to VDDA and NX to VSSA, both steering gates are low, and VCP follows MG to VDDA, so every cascode is off.
+     - ``sleep`` at ff_hot; ``wake`` at every corner. STATUS_R12
+   * - R13
+     - Any corner, 15 nA to 50 uA. DRAIN and MG are both high-impedance nodes with tens of picofarads on MG, and a driver biased only from the sensor current rests at zero current.
+     - medium
+     - DRAIN is the dominant node with a gate capacitor of its own and a zero, and MG is driven by a follower biased at about the sensor current plus a floor, with a start-up path. The same for NX. See M1 for why the follower has no amplifier ahead of it.
+     - ``stability`` rows ``mirror_loop_stability`` and ``nx_loop_stability`` at seven points and every corner; ``wake``. STATUS_R13
+   * - F1
+     - ff_hot, 10 MOhm. The lvt mirror input carries 50 nA at 25 mV of VSG, far below saturation, and the 10 MOhm period reads 42% short (linearity 34.6%).
+     - high
+     - Regulated pfet_01v8 input, as R11.
+     - ``linearity`` at every corner. STATUS_F1
+   * - F2
+     - tt, 10 kOhm. Each switch-on of the source-switched sink draws its gate charge from NX, about 2% of the period, and blocks the gate area that matching needs.
+     - high
+     - The sink never switches. The pair M23 and M25 steers its drain current into CAP or into the dump at VDDA.
+     - ``mirror_ratio``; ``linearity`` at 10 kOhm; ``mismatch_spread``. STATUS_F2
+   * - F3
+     - ss_cold. The range row's reason (comparator delay) did not fit the delay bench's own figures; the period per ohm fell from 0.2289 to 0.2251 ns per ohm over 10 kOhm to 10 MOhm, a mirror ratio that moved with current.
+     - medium
+     - The mirror-ratio bench finds such a drift directly, and the rebuilt mirror holds every drain at one VSD.
+     - ``mirror_ratio`` (period factor within 0.2% from 50 nA to 50 uA at every corner); ``range``. STATUS_F3
+   * - F4
+     - tt and ff_hot, bias under 0.5 V and sensor current under 1 uA. SENSE sits 1.2 mV (tt) and 2.6 mV (ff_hot) above VBIAS, a 2.4% and 5% period error at 50 mV, at points that no bench used.
+     - high
+     - The headroom bench covers the corners of the operating range, and the OTA was mended.
+     - ``headroom`` row ``sense_accuracy`` at every point and corner. STATUS_F4
+   * - F5
+     - tt, 1 MOhm, 30 samples. Comparator offsets of 5.0 and 8.1 mV sigma against the budget's 2 mV each, about 1.2% of period spread on their own.
+     - medium
+     - Larger input pairs with poly-resistor loads ahead of a fast second stage.
+     - ``comparator_offset``; ``mismatch_spread``. STATUS_F5
+   * - M1
+     - Any corner, 1 kOhm to 100 kOhm. With about 25 pF on MG, an amplifier of gain A ahead of the MG follower needs about 1.7 A times that capacitance on DRAIN for 60 degrees; with A of 3 or more that is hundreds of picofarads.
+     - high
+     - The follower is driven by DRAIN directly, with its bias at about the sensor current, 30 pF and a 2 kOhm zero on DRAIN_SENSE. Its body effect at ff_hot would lift DRAIN into the input cascode, so it sits in a deep n-well with its bulk on MG.
+     - ``stability`` row ``mirror_loop_stability``. STATUS_M1
+   * - M2
+     - ss_cold to ff_hot, 1.5 nA to 5 uA of copy current. Cascodes biased by a tracking diode leave the copies' VSD up to 0.4 V off the regulated input's, about 0.6% of ratio drift.
+     - medium
+     - The input has a cascode like the copies', all on VCP, which sits about 0.2 V below MG, so every mirror drain sits at one VSD.
+     - ``mirror_ratio``; ``linearity``. STATUS_M2
+   * - M3
+     - ff_hot, 33 MOhm. NX is 0.11 V, too low for a diode connected at its cascode's drain; the cascode falls into triode and the sink reads about 3% long.
+     - high
+     - A follower on NX lets the diode side's drain sit a VGS above NX (the plan's NX helper, now needed at low current too).
+     - ``mirror_ratio_low_end``; ``range`` at ff_hot. STATUS_M3
+   * - M4
+     - ss_cold, 100 kOhm, release. After MG shares its charge with DRAIN it stops a threshold above DRAIN, the input carries only the sensor current and DRAIN stays at SENSE for 15 us; wake-up 29.5 us.
+     - medium
+     - A detector pulls MG down while DRAIN is more than a threshold below VDDA, which never happens once the loop runs.
+     - ``wake`` at every corner; ``sleep`` at ff_hot. STATUS_M4
+   * - M5
+     - ff_hot, release. While NBIAS and PBIAS come up, comparator_hi can pulse HI before CAP has moved, and the latch then discharges an empty capacitor until the first LO edge.
+     - medium
+     - An ARM node, charged from PBIAS over about 2 us after release, holds the latch in the charge state until the bias lines run.
+     - ``wake`` at every corner; ``comparator_delay``, whose first upper crossing lies after arming. STATUS_M5

@@ -74,8 +74,8 @@ LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NL = "nfet_01v8_lvt"
 PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180, sw=0.42, sl=1)
 NM = dict(w=80, l=4, cw=20, cl=1)
-CH = dict(tail_w=7, pair_w=16, pair_l=2, pair_nf=4, load_l=34, tail2_w=8, pair2_w=2, pair2_l=0.5,
-          mirror_w=0.84, mirror_l=1, sink3_w=4.8, sink3_l=2)
+CH = dict(tail_w=14, pair_w=16, pair_l=2, pair_nf=4, load_l=17, tail2_w=16, pair2_w=2, pair2_l=0.5,
+          mirror_w=1.68, mirror_l=1, sink3_w=9.6, sink3_l=2)
 CL = dict(tail=6, pair_w=72, pair_l=2, pair_nf=8, load_l=45, tail2=4, pair2_w=6, pair2_l=1,
           mirror_w=1, mirror_l=1, source3_w=8.8)
 
@@ -166,7 +166,7 @@ def comparator_hi():
             ("opin", "OUT"), ("ipin", "NBIAS"), ("ipin", "PBIAS")])
     # preamplifier with poly loads
     s.mos(400, 300, "M1", NF, CH["tail_w"], 2, 2, "TAIL", "NBIAS", "VSSA", "VSSA",
-          "tail, about 6 uA. L = 2 keeps the channel charge that it draws through the pair at release small")
+          "tail, about 12 uA, which with 64 kOhm loads keeps the gain of 8 and puts the pole near 2.5 ns for the wiring of the drawn core. L = 2 keeps the channel charge that it draws through the pair at release small")
     s.mos(200, 100, "M2", NF, CH["pair_w"], CH["pair_l"], CH["pair_nf"], "NA", "INM", "TAIL", "VSSA",
           "input pair, 32 um2 each for 0.84 mV of pair offset sigma. L = 2 keeps its drain capacitance low")
     s.mos(600, 100, "M3", NF, CH["pair_w"], CH["pair_l"], CH["pair_nf"], "NB", "INP", "TAIL", "VSSA",
@@ -178,11 +178,11 @@ def comparator_hi():
             s.two(x, y, "sky130_fd_pr/res_high_po.sym",
                   f"name=R{4 * side + k + 1} W=0.35 L={CH['load_l']} model=res_high_po spiceprefix=X mult=1",
                   nets[k], nets[k + 1],
-                  "poly load, four units of 32 kOhm in series for a common-centroid pair. A gain of 8 with a 5 ns pole, and 0.3% matching where an lvt load would add 3 mV of offset")
+                  "poly load, four units of 16 kOhm in series for a common-centroid pair. A gain of about 8, and 0.4% matching where an lvt load would add 3 mV of offset")
             s.lab(x - 20, y, "VSSA", right=True)
     # second stage
-    s.mos(1000, 300, "M4", NF, CH["tail2_w"], 2, 1, "TAIL2", "NBIAS", "VSSA", "VSSA",
-          "tail, 3.6 uA. A small gate, because the channel that forms at release draws charge from TAIL2 and through M5 and M6 from N2")
+    s.mos(1000, 300, "M4", NF, CH["tail2_w"], 2, 2, "TAIL2", "NBIAS", "VSSA", "VSSA",
+          "tail, about 14 uA, so that N2 and N3 slew in a few nanoseconds with the wiring of the drawn core. A short gate, because the channel that forms at release draws charge from TAIL2 and through M5 and M6 from N2")
     s.mos(900, 100, "M5", NF, CH["pair2_w"], CH["pair2_l"], 2, "N2", "NA", "TAIL2", "VSSA",
           "second pair, small and fast, its offset is divided by the preamplifier gain")
     s.mos(1100, 100, "M6", NF, CH["pair2_w"], CH["pair2_l"], 2, "NC", "NB", "TAIL2", "VSSA", "second pair, matches M5")
@@ -198,13 +198,13 @@ def comparator_hi():
           "header of M9 alone. In power-down its source then floats down, where on VDDA it would leak into the N3 clamp")
     s.mos(1400, -200, "M9", LVT, CH["mirror_w"], CH["mirror_l"], 2, "N3", "N2", "VDDA_SW", "VDDA",
           "copy of M7, so that N3 switches where N2 passes V(NC). It pulls N3 up on the critical edge")
-    s.mos(1400, 300, "M10", NF, CH["sink3_w"], CH["sink3_l"], 1, "N3", "NBIAS", "VSSA", "VSSA",
-          "source of 2 uA, a tenth above the current of M7, so that HI waits for about 0.05 mV past VTH_HI. This keeps the slow-ramp delay positive")
+    s.mos(1400, 300, "M10", NF, CH["sink3_w"], CH["sink3_l"], 2, "N3", "NBIAS", "VSSA", "VSSA",
+          "sink of about 8 uA, a tenth above the current of M7, so that HI waits for about 0.05 mV past VTH_HI. This keeps the slow-ramp delay positive")
     s.mos(1400, 600, "M14", NF, 0.42, 0.5, 1, "N3", "PD", "VSSA", "VSSA", "power-down clamp, holds OUT low")
     s.mos(1700, -200, "M12P", PF, 0.42, 0.5, 1, "N4", "N3", "VDDA", "VDDA", "first inverter, weak pull-up")
     s.mos(1700, 100, "M12N", NL, 1.5, 0.5, 1, "N4", "N3", "VSSA", "VSSA",
           "lvt pull-down sets a low trip, so N3 needs a short rise")
-    inverter(s, 2000, -200, "M13", "N4", "OUT", 1.5, 0.75, 0.5, "output inverter, drives the latch", "output inverter")
+    inverter(s, 2000, -200, "M13", "N4", "OUT", 3, 1.5, 0.5, "output inverter, drives the latch through about 35 fF of drawn line", "output inverter")
     inverter(s, 2000, 200, "M16", "PD", "PD_B", 0.42, 0.42, 0.5, "PD_B inverter", "PD_B inverter")
     s.write(f"{OUT}/comparator_hi.sch")
 
@@ -271,22 +271,22 @@ def ramp_latch():
     s.mos(300, 150, "M5", NF, 2, L, 1, "RESET", "LO", "RESET_X", "VSSA", "reset NAND")
     s.mos(300, 300, "M6", NF, 2, L, 1, "RESET_X", "ARM", "VSSA", "VSSA", "reset NAND")
     # D = NOR(RESET, DB)
-    s.mos(700, 0, "M7", PF, 2, L, 1, "D_X", "RESET", "VDDA", "VDDA", "NOR latch, D high is the discharge state. Reset wins when HI and RESET are both high")
-    s.mos(700, 150, "M8", PF, 2, L, 1, "D", "DB", "D_X", "VDDA", "latch NOR, discharge side")
-    s.mos(700, 300, "M9", NF, 1, L, 1, "D", "RESET", "VSSA", "VSSA", "latch NOR, discharge side")
-    s.mos(900, 300, "M10", NF, 1, L, 1, "D", "DB", "VSSA", "VSSA", "latch NOR, discharge side")
+    s.mos(700, 0, "M7", PF, 4, L, 1, "D_X", "RESET", "VDDA", "VDDA", "NOR latch, D high is the discharge state. Reset wins when HI and RESET are both high. W = 4 um here and 2 um on the NMOS side give about 1 ns a gate with the steering gates and the drawn wiring")
+    s.mos(700, 150, "M8", PF, 4, L, 1, "D", "DB", "D_X", "VDDA", "latch NOR, discharge side")
+    s.mos(700, 300, "M9", NF, 2, L, 1, "D", "RESET", "VSSA", "VSSA", "latch NOR, discharge side")
+    s.mos(900, 300, "M10", NF, 2, L, 1, "D", "DB", "VSSA", "VSSA", "latch NOR, discharge side")
     # DB = NOR(HI, D)
-    s.mos(1100, 0, "M11", PF, 2, L, 1, "DB_X", "HI", "VDDA", "VDDA", "latch NOR, charge side")
-    s.mos(1100, 150, "M12", PF, 2, L, 1, "DB", "D", "DB_X", "VDDA", "latch NOR, charge side")
-    s.mos(1100, 300, "M13", NF, 1, L, 1, "DB", "HI", "VSSA", "VSSA", "latch NOR, charge side")
-    s.mos(1300, 300, "M14", NF, 1, L, 1, "DB", "D", "VSSA", "VSSA", "latch NOR, charge side")
+    s.mos(1100, 0, "M11", PF, 4, L, 1, "DB_X", "HI", "VDDA", "VDDA", "latch NOR, charge side")
+    s.mos(1100, 150, "M12", PF, 4, L, 1, "DB", "D", "DB_X", "VDDA", "latch NOR, charge side")
+    s.mos(1100, 300, "M13", NF, 2, L, 1, "DB", "HI", "VSSA", "VSSA", "latch NOR, charge side")
+    s.mos(1300, 300, "M14", NF, 2, L, 1, "DB", "D", "VSSA", "VSSA", "latch NOR, charge side")
     # OSC = NOR(D, PD), buffered
-    s.mos(1500, 0, "M15", PF, 2, L, 1, "CHARGE_X", "PD", "VDDA", "VDDA", "charge-state NOR, holds OSC low while PD is high")
-    s.mos(1500, 150, "M16", PF, 2, L, 1, "CHARGE", "D", "CHARGE_X", "VDDA", "charge-state NOR")
-    s.mos(1500, 300, "M17", NF, 1, L, 1, "CHARGE", "D", "VSSA", "VSSA", "charge-state NOR")
-    s.mos(1700, 300, "M18", NF, 1, L, 1, "CHARGE", "PD", "VSSA", "VSSA", "charge-state NOR")
-    inverter(s, 1900, 0, "M19", "CHARGE", "OSC_B", 2, 1, L, "OSC buffer", "OSC buffer")
-    inverter(s, 2100, 0, "M21", "OSC_B", "OSC", 4, 2, L, "OSC driver for 20 fF and a logic input",
+    s.mos(1500, 0, "M15", PF, 4, L, 1, "CHARGE_X", "PD", "VDDA", "VDDA", "charge-state NOR, holds OSC low while PD is high")
+    s.mos(1500, 150, "M16", PF, 4, L, 1, "CHARGE", "D", "CHARGE_X", "VDDA", "charge-state NOR")
+    s.mos(1500, 300, "M17", NF, 2, L, 1, "CHARGE", "D", "VSSA", "VSSA", "charge-state NOR")
+    s.mos(1700, 300, "M18", NF, 2, L, 1, "CHARGE", "PD", "VSSA", "VSSA", "charge-state NOR")
+    inverter(s, 1900, 0, "M19", "CHARGE", "OSC_B", 4, 2, L, "OSC buffer", "OSC buffer")
+    inverter(s, 2100, 0, "M21", "OSC_B", "OSC", 8, 4, L, "OSC driver for the port line, about 60 fF drawn, and a logic input",
              "OSC driver")
     # sink steering, never off while PD is low
     s.mos(300, 600, "M23", NF, 4, 0.5, 1, "CAP", "D", "SINK", "VSSA",

@@ -76,7 +76,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l26 lab=ARM}
 C {lab_pin.sym} 320 330 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} 320 300 0 1 {name=l28 lab=VSSA}
 T {reset NAND} 370 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 680 0 0 0 {name=l30 lab=RESET}
 C {lab_pin.sym} 720 30 0 1 {name=l31 lab=D_X}
 C {lab_pin.sym} 720 0 0 1 {name=l32 lab=VDDA}
-T {NOR latch, D high is the discharge state. Reset wins when HI and RESET are both high} 770 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1
+T {NOR latch, D high is the discharge state. Reset wins when HI and RESET are both high. W = 4 um here and 2 um on the NMOS side give about 1 ns a gate with the steering gates and the drawn wiring} 770 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=M8 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 680 150 0 0 {name=l34 lab=DB}
 C {lab_pin.sym} 720 180 0 1 {name=l35 lab=D}
 C {lab_pin.sym} 720 150 0 1 {name=l36 lab=VDDA}
 T {latch NOR, discharge side} 770 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M9 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 680 300 0 0 {name=l38 lab=RESET}
 C {lab_pin.sym} 720 330 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 720 300 0 1 {name=l40 lab=VSSA}
 T {latch NOR, discharge side} 770 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 880 300 0 0 {name=l42 lab=DB}
 C {lab_pin.sym} 920 330 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 920 300 0 1 {name=l44 lab=VSSA}
 T {latch NOR, discharge side} 970 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M11 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l46 lab=HI}
 C {lab_pin.sym} 1120 30 0 1 {name=l47 lab=DB_X}
 C {lab_pin.sym} 1120 0 0 1 {name=l48 lab=VDDA}
 T {latch NOR, charge side} 1170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=M12 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1080 150 0 0 {name=l50 lab=D}
 C {lab_pin.sym} 1120 180 0 1 {name=l51 lab=DB}
 C {lab_pin.sym} 1120 150 0 1 {name=l52 lab=VDDA}
 T {latch NOR, charge side} 1170 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1080 300 0 0 {name=l54 lab=HI}
 C {lab_pin.sym} 1120 330 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1120 300 0 1 {name=l56 lab=VSSA}
 T {latch NOR, charge side} 1170 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1280 300 0 0 {name=l58 lab=D}
 C {lab_pin.sym} 1320 330 0 1 {name=l59 lab=VSSA}
 C {lab_pin.sym} 1320 300 0 1 {name=l60 lab=VSSA}
 T {latch NOR, charge side} 1370 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M15 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l62 lab=PD}
 C {lab_pin.sym} 1520 30 0 1 {name=l63 lab=CHARGE_X}
 C {lab_pin.sym} 1520 0 0 1 {name=l64 lab=VDDA}
 T {charge-state NOR, holds OSC low while PD is high} 1570 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=M16 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=M16 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1480 150 0 0 {name=l66 lab=D}
 C {lab_pin.sym} 1520 180 0 1 {name=l67 lab=CHARGE}
 C {lab_pin.sym} 1520 150 0 1 {name=l68 lab=VDDA}
 T {charge-state NOR} 1570 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M17 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M17 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1480 300 0 0 {name=l70 lab=D}
 C {lab_pin.sym} 1520 330 0 1 {name=l71 lab=VSSA}
 C {lab_pin.sym} 1520 300 0 1 {name=l72 lab=VSSA}
 T {charge-state NOR} 1570 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M18 W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1680 300 0 0 {name=l74 lab=PD}
 C {lab_pin.sym} 1720 330 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 1720 300 0 1 {name=l76 lab=VSSA}
 T {charge-state NOR} 1770 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M19P W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M19P W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1880 0 0 0 {name=l78 lab=CHARGE}
 C {lab_pin.sym} 1920 30 0 1 {name=l79 lab=OSC_B}
 C {lab_pin.sym} 1920 0 0 1 {name=l80 lab=VDDA}
 T {OSC buffer} 1970 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=M19N W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=M19N W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1880 120 0 0 {name=l82 lab=CHARGE}
 C {lab_pin.sym} 1920 150 0 1 {name=l83 lab=VSSA}
 C {lab_pin.sym} 1920 120 0 1 {name=l84 lab=VSSA}
 T {OSC buffer} 1970 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M21P W=4 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M21P W=8 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -210,8 +210,8 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l85 lab=VDDA}
 C {lab_pin.sym} 2080 0 0 0 {name=l86 lab=OSC_B}
 C {lab_pin.sym} 2120 30 0 1 {name=l87 lab=OSC}
 C {lab_pin.sym} 2120 0 0 1 {name=l88 lab=VDDA}
-T {OSC driver for 20 fF and a logic input} 2170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=M21N W=2 L=0.5 nf=1 mult=1
+T {OSC driver for the port line, about 60 fF drawn, and a logic input} 2170 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=M21N W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

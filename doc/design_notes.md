@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was taken. Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads). Where an entry names a bench, the figure is that bench's output under `signoff sim` or `signoff run`. Otherwise it comes from a scratch deck of the same schematic (a DC sweep, an operating point or a single transient) that was run outside the project while the fix was made.
+Each entry is a failure met while the circuit was built, with its cause and the fix that was taken. Unless an entry says extracted, every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads). Where an entry names a bench, the figure is that bench's output under `signoff sim` or `signoff run`. Otherwise it comes from a scratch deck of the same schematic (a DC sweep, an operating point or a single transient) that was run outside the project while the fix was made.
 
 ## bias_core
 
@@ -32,7 +32,22 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Loop gain is taken from the closed loop.** The loop closes inside sensor_bias, where the OTA input and the pass source share SENSE, so the stability bench cannot insert a Tian probe. Because the OTA inputs are gates and SENSE is fed back at unity gain, the return ratio is T = H / (1 - H) from the closed-loop response to VBIAS. On a copy of the cell with the feedback gate on its own pin, a voltage-injection break gave margins within 0.2 degrees of this method at tt (76.9 against 77.1 degrees at 100 kOhm, 58.3 against 58.5 degrees at 33 MOhm).
 
-## Oscillator core
+### Second cut of sensor_bias
+
+**SENSE 1.2 mV above VBIAS at low bias and low current.** Points that no bench used (bias under 0.5 V, sensor current well under 1 uA) put SENSE 1.2 mV above VBIAS at tt and 2.6 mV at ff_hot, a 2.4% and 5% period error at 50 mV. The second stage ran on a bias that did not follow the tail, so at a small tail STAGE1 sat away from the load diode's level and the loop kept a systematic offset. The second stage now runs on eight times the tail current through a capped pull-up, so STAGE1 sits at the diode's level from 1.5 nA to 50 uA. The headroom bench now covers the corners of the operating range (1 kOhm at 50 mV, 10 kOhm to 33 MOhm at 0.5 V and 50 mV, at most 50 uA), and its row holds every point.
+
+**SENSE 1.2 mV below VBIAS at ff, 1.62 V and 85 C.** A run of the headroom bench at that crossing of the specification's ranges missed its row at 1 kOhm and 50 mV (1.198 mV, the other ten points within 0.22 mV). An operating point there showed the cause: the tail copy was capped at 0.82 uA by M45, and the pull-up of the second stage at 1.94 uA by M14, the cap that bounds the current into a shorted sensor. Of those 1.94 uA, M16 took 0.82 uA at 48 uA of pass current, so M13 carried 1.13 uA where the eight-to-one ratio wants about 6.6 uA, and STAGE1 sat 65 mV below DIODE. The tail cap is now a quarter as wide (M45 and its replica M46 at W = 1 um), an eighth of the pull-up cap. The same point then reads 0.47 mV, ss_cold 0.093 mV at worst, and the margins at ff_hot stay at 53.9 degrees or more (`headroom` and `stability`, schematic). The crossing is kept as the row `sense_accuracy_low_supply`.
+
+**Offset of 3.3 mV sigma.** The mismatch budget asks for about 1.5 mV. A 280 um2 input pair, 96 um2 loads and regular-Vt lower loads under lvt upper halves cut it to about 1.2 mV sigma (`sense_offset`, 30 samples at tt).
+
+**44.3 degrees at 33 MOhm and 50 mV, ff_hot.** There the sensor current is 1.5 nA, so the tail runs on its floor and the loop's unity-gain frequency sat too close to the SENSE pole of 33 MOhm. The tail floor was halved and the Miller capacitor is now 2.2 pF, which lowers that frequency and gives 55.5 degrees there (`stability`, ff_hot, schematic).
+
+**Current into a shorted sensor.** Design review R9 asks that the pass device cannot draw milliamperes. The pass-gate pull-up is capped near 1.6 uA (2 uA at ff_hot), and the `shorted` bench holds the sensor current at about 128 uA at worst against its 150 uA row.
+
+## Oscillator core, first cut
+
+The entries of this section belong to the first cut, with an lvt diode mirror and a sink switched at its source. The second cut replaced both (next section).
+
 
 **Periods 3 to 23% short, worse at low current.** The first mirror was plain diodes, and even at L = 16 um the NMOS output conductance moved the copy by about 10% over 0.8 V in weak inversion. The copies now have cascodes whose bias tracks the sensor current, so each copy sees the VSD of the input at every current. The mirror ratio then varies by 0.3% from 50 uA to 50 nA at tt and ss_cold (DC sweeps).
 
@@ -53,6 +68,38 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Linearity at ss_cold moved from 0.996% to 1.033%.** With the new comparators the periods at high R grow by 0.05 to 0.1% at ss_cold, which tilts the fit. Two more comparator variants gave 1.033% and 1.034%.
 
 **Latch flips with no comparator edge.** With 20 ns steps the step control missed the femtofarad latch nodes. The period benches take steps of T/4000 (see below).
+
+## Mirror and sink, second cut
+
+The second cut replaces the lvt diode mirror and the source-switched sink. Every figure in this section comes from the schematic of osc_core (no wire estimates) with the schematics of bias_core and sensor_bias, in scratch decks that copy the sign-off header or in `signoff sim` of the bench named, unless it says extracted.
+
+**The plan's regulation amplifier could not be compensated.** MG carries about 25 pF (2,400 um2 of pfet_01v8 gate). With DRAIN as the dominant node (capacitor C_D) and a follower of transconductance g_F on MG, 60 degrees of margin need C_D of about 1.7 A C_MG g_m(input)/g_F, where A is the gain from DRAIN to the follower. An amplifier with A of 3 to 30 would need hundreds of picofarads on DRAIN. The follower is therefore driven by DRAIN directly (A = 1), so MG sits one VGS below DRAIN, and the follower runs at about the sensor current (M10, a copy of NX) plus a floor. With 30 pF on DRAIN the first try kept 5 to 25 degrees at 1 kOhm, 10 kOhm and 100 kOhm (tt).
+
+**A positive loop through the follower bias.** M10 copies NX, and NX follows MG through M2, so a fall of MG raises the follower's own sink current. That loop cancelled much of the follower's transconductance. A 10 MOhm, 2 pF filter on M10's gate (scratch only) moved the margins from 17, 26 and 37 degrees to 38, 49 and 60 degrees at 1 kOhm, 10 kOhm and 100 kOhm. The kept fix is a zero instead: R2 (about 2 kOhm) in series with the 30 pF gate capacitor M14, together with the damping of the NX follower's load. The stability bench then gives at least 59.6 degrees for the MG loop at every point and corner.
+
+**DRAIN rose into the input cascode at low current.** With the follower's bulk on VSSA, body effect at MG = 1.35 V lifted its VGS to 0.46 V at ff_hot and 10 MOhm, so DRAIN sat 0.17 V below VDDA, above the input's own cascode source (VDDA - 0.2 V). The input ran at 0.16 V of VSD against 0.235 V for its copies. The follower M9 is now an lvt NMOS in its own p-well in a deep n-well, with its bulk on MG. At ff_hot and 33 MOhm the input cascode then keeps 85 mV and the input and its copies agree within 5 mV of VSD.
+
+**The NMOS diode's cascode ran in triode at ff_hot.** With the diode connected at its cascode's drain, NX (0.11 V at 1.5 nA and ff_hot) was lower than the cascode's source could allow, and the diode sat at 77 mV of VDS against 92 mV for the sink. NX now has a follower of its own (M19) with a load of about twice the diode current (M20), a floor (M21) and a compensated node NIN_SENSE (R3 and M22). M19 was first a regular-Vt device; at ss_cold and 50 uA it lifted NIN to 1.35 V, under 0.1 V below the copy cascode, and the sink ratio fell by 0.42% (`mirror_ratio`, ss_cold). M19 is now lvt and 40 um wide.
+
+**Copies at another VSD than the input.** A cascode bias that only tracks the copy current leaves the copies' VSD off the input's by up to 0.4 V over 1.5 nA to 5 uA, about 0.6% of ratio at 1.2% a volt. The input now has a cascode (M4) of the same device and density as the copies' cascodes (M5, M6), all on VCP, so IN_X, COPY_X and CHARGE_X sit at one voltage at every current. VCP is MG less about 0.2 V (R1 at 1 uA from M7, returned into MG by M8). The first R1 of 40 um gave only 40 mV, and the mirror drains sat at 0.09 V of VSD.
+
+**Wake-up at ss_cold.** After release MG is discharged into DRAIN by M12 and M13, which share its charge with the 30 pF on DRAIN_SENSE (parked at VSSA in power-down, so SENSE cannot overshoot). At ss_cold MG then stopped a threshold above DRAIN, the input carried only the sensor current, and DRAIN stayed at SENSE for 15 us: wake-up read 29.5 us (`wake`, ss_cold). A detector (M33) pulls MG down through M36 while DRAIN is more than a threshold below VDDA, which never happens once the loop runs. Wake-up then read 9.3 us at tt, 12.8 us at ss_cold and 6.2 us at ff_hot on the schematic.
+
+**A power-down current path through the start-up.** With DRAIN parked at VSSA and MG at VDDA, M12 conducted 44 uA in power-down. M13 opens that path while PD is high.
+
+**The latch flipped in the mirror-ratio bench.** With the ramp node held and steps of 2 us, the latch of one core landed in the discharge state without a comparator edge (in the sign-off run, not in a deck run without the sign-off's `.spiceinit`). The bench now uses the step control of the comparator delay bench (`chgtol=1e-16 trtol=1`, Gear).
+
+**The jitter estimate grew to 0.63%.** The comparator cores of the jitter bench have no sensor current, so their mirrors were left to the start-up, and their noise reached the measured ramp currents through the shared 1 Ohm supply. Each comparator core now has a supply of its own, and the estimate reads 0.043% at tt (drawn core).
+
+**The latch started in the discharge state at ff_hot.** While NBIAS and PBIAS come up after release, comparator_hi can pulse HI before CAP has moved, and the latch then discharged an empty capacitor until the first LO edge. The first try slowed the bias lines instead (bias_core M8 at L = 8 um), which moved wake-up at ss_cold to 28 us and was dropped. The latch now has an ARM node that a 0.1 uA copy of PBIAS charges over about 2 us after release. RESET is NAND(LO, ARM), so the latch holds the charge state until ARM is high, whatever HI does. Wake-up then read 11.9 us at tt, 16.2 us at ss_cold and 9.6 us at ff_hot (`wake`, schematic).
+
+**Comparator_lo trip wandered from ramp to ramp.** At the balance current of the output stage, the LO trip moved by 0.8 mV between ramps at 1 MOhm, and in one mismatch sample (number 20) the periods did not agree within 0.05%, so the spread bench failed. The output-stage source of comparator_lo now runs a tenth above the balance current, as in comparator_hi, and LO waits for about 0.05 mV below VTH_LO. The spread then read a sigma/mean of 0.0121 over 30 samples (`spread`, tt, schematic).
+
+**Comparator delay of 24 ns on the drawn core.** The 0.83 V/us delay at ss_cold was 14.9 ns on the schematic. Doubling the second-stage tail and the output-stage sink of comparator_hi brought it to 14.5 ns there, but the drawn core read 24.0 ns at ss_cold, 17.9 ns at tt and 14.7 ns at ff_hot (`comparator_delay`, extracted), against the 20 ns row. A scratch deck of the extracted core at ss_cold timed each node's mid-swing after the threshold crossing: NB at 15.7 ns, N2 at 9.5 ns, N3 at 17.4 ns, HI at 19.1 ns and OSC at 24.0 ns, against 5.3, 11.3, 12.0 and 14.6 ns on the schematic. The preamplifier's outputs carry 11 fF of line each, HI 36 fF and OSC 56 fF. Three changes followed, each timed by the same deck: a preamplifier tail of about 12 uA with loads of half the length, which keeps the gain and halves the pole (with latch gates and the OSC driver of twice the width, 18.6 ns); then a second stage of twice the current with its mirror and the output-stage copy twice as wide, and an output inverter of twice the width (16.7 ns).
+
+## Comparators, second cut
+
+**Offsets of 5.0 and 8.1 mV sigma.** The first cut's active loads could only grow in area by adding capacitance to the fast nodes, so matching and the delay law pulled against each other. Each comparator now has a preamplifier with a large input pair (32 um2 a side in comparator_hi, 144 um2 in comparator_lo) and poly-resistor loads, which match to a few tenths of a percent with little capacitance, ahead of a five-transistor second stage whose offset the preamplifier's gain of about 8 divides, and an output stage that copies the second stage's mirror diode. Power-down clamps hold every stage so that neither output pulses at release. OFFSET_FIGURES
 
 ## Layout of the oscillator core
 
