@@ -1,5 +1,11 @@
 * Aniro bench fixture
 
+* Gear with tight charge control: with trapezoidal steps and the default charge
+* tolerance the switching charge of the steering pair came out differently from
+* period to period, by up to 1.7 mV on CAP, and periods at 1 MOhm wandered by
+* 0.07% in a deterministic run
+.option method=gear chgtol=1e-16 trtol=1
+
 * supply through 1 Ohm
 vsupply supply 0 {vdd}
 rsupply supply vdda 1

@@ -20,7 +20,7 @@ clow vth_lo vssa 100p
 * bias, sensor loop at 100 kOhm and the core
 xbias vdda vssa pd nbias pbias bias_core
 xsensor vdda vssa pd vbias sense drain mg nbias pbias sensor_bias
-xcore vdda vssa pd drain mg vth_hi vth_lo osc nbias pbias osc_core
+xcore vdda vssa pd drain drain nin nin mg vth_hi vth_lo osc nbias pbias osc_core
 rsensor sense vssa 100k
 csensor sense vssa 5p
 cload osc vssa 20f

@@ -1,4 +1,9 @@
 Drawn oscillator core, period against input current from 50 nA to 50 uA
+* Gear with tight charge control: with trapezoidal steps and the default charge
+* tolerance the switching charge of the steering pair came out differently from
+* period to period, by up to 1.7 mV on CAP, and periods at 1 MOhm wandered by
+* 0.07% in a deterministic run
+.option method=gear chgtol=1e-16 trtol=1
 
 * supply through 1 Ohm, power-down released at 5 us with 2 ns edges
 vsupply supply 0 {vdd}
@@ -39,14 +44,16 @@ set wr_singlescale
 set wr_vecnames
 save v(osc) i(vmeter)
 
-* run 50 us past release, then three falling edges
+* run 50 us past release, then three falling edges. The estimate is the typical
+* schematic's period; the drawn core at ss_cold runs about 28% slower, so the run
+* lasts 4.2 estimated periods past 60 us.
 * Slow ramps take finer steps, because the comparator trip is placed only to
 * within a step and the periods must repeat within 0.05%.
 foreach current 50e-6 5e-6 500e-9 50e-9
   echo "osc_core_linearity: input $current A"
   alter iref dc = $current
   let period = 98.5e-12 / $current
-  let stop = 60e-6 + 3.2 * period
+  let stop = 60e-6 + 4.2 * period
   let divisions = 4000
   if $current lt 10e-6
     let divisions = 16000

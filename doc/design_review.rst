@@ -91,7 +91,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Any corner, 15 nA to 50 uA. DRAIN and MG are both high-impedance nodes with tens of picofarads on MG, and a driver biased only from the sensor current rests at zero current.
      - medium
      - DRAIN is the dominant node with a gate capacitor of its own and a zero, and MG is driven by a follower biased at about the sensor current plus a floor, with a start-up path. The same for NX. See M1 for why the follower has no amplifier ahead of it.
-     - ``stability`` rows ``mirror_loop_stability`` and ``nx_loop_stability`` at seven points and every corner; ``wake``. STATUS_R13
+     - ``stability`` rows ``mirror_loop_stability`` and ``nx_loop_stability`` at seven points and every corner; ``wake`` after release and ``wake_ramp`` (row ``wake_after_supply_ramp``) after a supply ramp. STATUS_R13
    * - F1
      - ff_hot, 10 MOhm. The lvt mirror input carries 50 nA at 25 mV of VSG, far below saturation, and the 10 MOhm period reads 42% short (linearity 34.6%).
      - high
@@ -110,8 +110,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - F4
      - tt and ff_hot, bias under 0.5 V and sensor current under 1 uA. SENSE sits 1.2 mV (tt) and 2.6 mV (ff_hot) above VBIAS, a 2.4% and 5% period error at 50 mV, at points that no bench used.
      - high
-     - The headroom bench covers the corners of the operating range, and the OTA was mended.
-     - ``headroom`` row ``sense_accuracy`` at every point and corner. STATUS_F4
+     - The headroom bench covers the corners of the operating range (11 points). The OTA's second stage now runs on eight times the tail current, so STAGE1 sits at the load diode's level from 1.5 nA to 50 uA.
+     - ``headroom`` rows ``sense_accuracy`` at every point and corner and ``sense_accuracy_low_supply`` at ff, 1.62 V and 85 C. STATUS_F4
    * - F5
      - tt, 1 MOhm, 30 samples. Comparator offsets of 5.0 and 8.1 mV sigma against the budget's 2 mV each, about 1.2% of period spread on their own.
      - medium

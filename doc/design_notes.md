@@ -101,6 +101,21 @@ The second cut replaces the lvt diode mirror and the source-switched sink. Every
 
 **Offsets of 5.0 and 8.1 mV sigma.** The first cut's active loads could only grow in area by adding capacitance to the fast nodes, so matching and the delay law pulled against each other. Each comparator now has a preamplifier with a large input pair (32 um2 a side in comparator_hi, 144 um2 in comparator_lo) and poly-resistor loads, which match to a few tenths of a percent with little capacitance, ahead of a five-transistor second stage whose offset the preamplifier's gain of about 8 divides, and an output stage that copies the second stage's mirror diode. Power-down clamps hold every stage so that neither output pulses at release. OFFSET_FIGURES
 
+## Crossings of the specification's ranges
+
+Each block's shortest bench was run once, outside CI, on the schematic at the crossings that the specification's ranges allow, with `signoff sim` on a scratch configuration that adds these corners. The slow and cold crossing (ss, 1.62 V, -20 C) is the ss_cold corner itself, whose figures are in the README. The figures below are from the design of this commit.
+
+| Block and bench | Figure | ff, 1.62 V, 85 C, res and cap low | ss, 1.62 V, -20 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
+|---|---|---|---|---|
+| bias_core, `startup` | settling after release and after the supply ramp (us) | 2.21 and 5.12 | 1.91 and 4.31 | 3.05 and 5.90 |
+| sensor_bias, `headroom` | largest SENSE error (mV) | 0.47 | 0.10 | 0.21 |
+| | smallest pass-device VDS and tail VSD (V) | 0.511 and 0.617 | 0.432 and 0.340 | 0.874 and 0.936 |
+| sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 59.7, 53.1, 60.9, 56.1 | 66.4, 51.2, 60.8, 60.9 | 64.2, 56.8, 61.3, 64.3 |
+| sensor_mirror, `mirror_ratio` | ratio spread and low-end error (%) | 0.149 and 0.428 | 0.037 and 0.091 | 0.158 and 0.463 |
+| comparators and latch, `comparator_delay` | delay at 0.83 V/us and 0.83 mV/us (ns) | 8.98 and 446 | 10.4 and 544 | 9.27 and 274 |
+
+One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). It was mended, and that crossing is now the row `sense_accuracy_low_supply`, which CI runs.
+
 ## Layout of the oscillator core
 
 ![osc_core layout](osc_core_layout.png)
@@ -128,7 +143,7 @@ The floorplan keeps the matched mirror away from the latch:
 
 M1, M2 and M3 form one common-centroid array of 1-finger units in two rows, `d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d` below and the same with M2 and M3 exchanged above, so both copies sit at the centre of the input. The cascodes M4, M5 and M6 follow in the same rows behind a second dummy. M16 and M18 form one row, `d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d`, with M15 and M17 beside them. The capacitor row is no taller than the MIM, so the MOS capacitors and R1 take only the space under and beside it, and the MIM's bottom plate on VSSA shields what lies under it from CAP. In the channel, SINK lies far from MG and a quiet line (NBIAS, PBIAS) lies between DRAIN and DRAIN_SENSE and between NIN and NIN_SENSE. These pairs are separate ports, joined one level up, and each is labelled on its own line.
 
-The comparator input pairs are ABBA arrays with a dummy at each end. The loads and their mirrors are single-finger devices, so they are placed as a mirrored quad (mirror, load, load, mirror) between dummies. ramp_latch keeps its devices in one NMOS and one PMOS row, and the steering pair M23 and M25 ends the NMOS row.
+The comparator input pairs are ABBA arrays with a dummy at each end (`d M2 M3 M3 M2 M2 M3 M3 M2 d` in comparator_lo). Their poly loads stand in one row of single segments, interleaved in a common-centroid order between dummies (`d R2 R6 R8 R4 R3 R7 R5 R1 d` in comparator_hi), on a substrate tap. The second stage and the output stage sit in rows of their own just above the pair, so the fast nodes N2, NC and N3 stay on short tracks next to their devices. ramp_latch keeps its devices in one NMOS and one PMOS row; the arming devices start the rows and the steering pair M23 and M25 ends the NMOS row.
 
 Two sizes follow the layout. R1 is five straight segments of 40 um in series, the height of the capacitor row. LVS merges them, and the schematic has the same five segments, so both views carry the four inner heads (about 2% of R1). M10 has ten 20 um fingers instead of two of 100 um.
 
@@ -136,19 +151,21 @@ Two sizes follow the layout. R1 is five straight segments of 40 um in series, th
 
 ### Results
 
-Each figure below is from the extracted netlist that signoff writes (`signoff extract signoff/osc_core.toml`), on the layout of this commit.
+Each figure below is from the extracted netlist that signoff writes for the macro benches (the `cells.spice` of `signoff sim signoff/aniro.toml linearity --corner ss_cold`), on the layout of this commit.
 
 | Figure | Value |
 |---|---|
-| DRC (KLayout deck and Magic's full rules) and LVS | clean, 113 devices and 13 ports |
-| Area | 45,007 um2 (191 x 234 um) |
-| Wiring capacitance on CAP | 363 fF, of which about 260 fF lie between the MIM plates |
-| Wiring capacitance on MG | 324 fF |
+| DRC (KLayout deck and Magic's full rules) and LVS | clean, 121 devices and 13 ports (`signoff run signoff/osc_core.toml --only drawn`) |
+| Area | 70,294 um2 as signoff measures it; the script reports 231.5 x 301.7 um |
+| Wiring capacitance on CAP | 413 fF, of which about 260 fF lie between the MIM plates |
+| Wiring capacitance on MG | 335 fF |
 | Wiring capacitance on NX | 138 fF |
-| Wiring capacitance on DRAIN_SENSE | 68 fF |
-| Wiring capacitance on the comparators' high-impedance nodes (N2, N4, N5, N6) | 6.5 to 14 fF each |
+| Wiring capacitance on DRAIN and DRAIN_SENSE | 88 fF and 79 fF |
+| Wiring capacitance on the preamplifier outputs NA and NB | 11 fF in comparator_hi, 24 fF in comparator_lo |
+| Wiring capacitance on the second-stage and output-stage nodes (N2, NC, N3) | 4 to 9 fF each |
+| Wiring capacitance on HI, LO and OSC | 37 fF, 28 fF and 56 fF |
 
-The 260 fF between the plates comes from Magic's extraction of the kit's MIM array, which adds the metal4-to-metal3 coupling of each top plate on top of the device (264 fF for the array cell extracted alone). MG drives 2,400 um2 of gate and NX 1,200 um2, so their wiring is a small part of their load.
+The 260 fF between the plates comes from Magic's extraction of the kit's MIM array, which adds the metal4-to-metal3 coupling of each top plate on top of the device (264 fF for the array cell extracted alone). With the rest of the CAP wiring it makes the drawn core's period about 6% longer than the schematic's (25.19 us against 23.66 us at 100 kOhm, `wake` at ss_cold), which is a gain error that the linearity row's fit takes out. MG drives 2,400 um2 of gate and NX 1,200 um2, so their wiring is a small part of their load.
 
 ## Benches
 
@@ -159,6 +176,8 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 **Leaves cannot be instantiated by a deck.** signoff includes only the listed cells that a deck instantiates, so a bench that names sensor_mirror directly fails. The loop benches use osc_core and hold its ramp node at 0.75 V through the internal net `cap`.
 
 **Conversion runs ended before the settled periods.** The conversion bench times two periods after DONE. Stopping 3.2 nominal periods after DONE was too short at ss_cold, where the 100 kOhm period is 17% longer, and the measure failed. The run now stops 4.5 nominal periods after DONE.
+
+**Periods at 1 MOhm wandered by 0.07% in 7 of 30 mismatch samples.** On the drawn core the spread bench's stop rule (two periods within 0.05%) failed in samples 2, 6, 7, 9, 17, 25 and 29; the other 23 gave a sigma/mean of 0.0103. A scratch run of sample 2 over 1.6 ms showed no settling trend: the periods moved between 222.84 and 223.03 us. The comparator trips were steady (HI at 0.41 mV below VTH_HI every time), but the lowest point of CAP after the LO trip took one of two levels 1.5 mV apart: in some periods CAP stepped down by 1.7 mV within 2 ns of the switch. A step of about 11 fC on 6.4 pF at the switch, in some periods and not in others, is a numerical effect rather than a circuit one when the default charge tolerance of the step control is 10 fC. With a charge tolerance of 1e-16 the wander fell to 0.02%, and with Gear integration as well (`method=gear chgtol=1e-16 trtol=1`, as the comparator delay and mirror-ratio benches already used) all six periods read 223.032 us. The fixtures of the macro benches, the supply-ramp bench and the core's linearity bench now set these options.
 
 ## Jitter estimate
 
