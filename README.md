@@ -1,6 +1,6 @@
 # Aniro
 
-Aniro is a duty-cycled resistance-to-period converter macro on SKY130 for room-temperature chemiresistive gas sensors from 1 kOhm to 33 MOhm. A two-stage OTA and an NMOS pass device hold the bias voltage VBIAS across the sensor. A PMOS mirror copies the sensor current, divided by ten, onto a 6 pF MIM capacitor, and a sink of twice that current discharges it. Two continuous-time comparators and a latch make the capacitor swing between VTH_LO (0.339 V) and VTH_HI (1.16 V), so the period is
+Aniro is a duty-cycled resistance-to-period converter macro on SKY130 for room-temperature chemiresistive gas sensors from 1 kOhm to 33 MOhm. A two-stage OTA and an NMOS pass device hold the bias voltage VBIAS across the sensor. A regulated pfet_01v8 mirror copies the sensor current, divided by ten, onto a 6 pF MIM capacitor. A cascoded sink of twice that current never switches: a steering pair sends it into the capacitor while the latch discharges and into a dump node at VDDA while it charges. Two continuous-time comparators, each a poly-load preamplifier ahead of a fast second stage, and a latch make the capacitor swing between VTH_LO (0.339 V) and VTH_HI (1.16 V), so the period is
 
     T = 2 * GAMMA * C * (VTH_HI - VTH_LO) * R / VBIAS + t_delay(R)
 
@@ -113,11 +113,11 @@ While you design, `make bench BENCH=wake CORNER=ss_cold` runs one bench at one c
 |---|---|
 | `xschem/` | Leaf cells: bias_core, sensor_bias, sensor_mirror, comparator_hi, comparator_lo, ramp_latch |
 | `spice/` | SPICE levels above the leaves: osc_core and aniro |
-| `layout/` | Magic script that draws osc_core (`make layout`) |
+| `layout/` | Magic script that draws osc_core (`make layout`); GDS and extraction output stay in `build/` |
 | `rtl/` | conversion_control and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one per figure |
 | `tools/` | Measurements that turn waveforms into figures |
 | `tests/` | Unit tests, the conversion control's Icarus benches and the planted faults |
 | `flow/` | OpenROAD flow configuration of the conversion control |
-| `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Sign-off configurations of the macro (`aniro.toml`) and of the drawn core alone (`osc_core.toml`), the specification's locked limits and the pending list |
+| `doc/` | Design review table, design notes and the layout picture with its generator in `tools/layout_png.py` |
