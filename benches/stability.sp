@@ -143,9 +143,18 @@ foreach point p1k p10k p100k p1m p10m p33m p33m50
   let loop_gain = closed / (1 - closed)
   let loop_db = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_phase at=ugf
-  let pm_$point = 180 + phase_at_ugf
+  meas ac peak_db max loop_db
+  if peak_db < 0
+    * below unity gain over the whole sweep: no crossing, so the loop cannot
+    * ring, and its margin is printed as 180 degrees
+    echo "stability: sensor loop at $point stays below unity gain, peak $&peak_db dB"
+    let ugf = 0
+    let pm_$point = 180
+  else
+    meas ac ugf when loop_db=0 fall=1
+    meas ac phase_at_ugf find loop_phase at=ugf
+    let pm_$point = 180 + phase_at_ugf
+  end
 
   * a loop that is not biased at its point has no margin to report
   let offset = op1.offset_$point
@@ -188,9 +197,18 @@ foreach loop drain nin
     let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
     let loop_db = db(loop_gain)
     let loop_phase = 180 / pi * cph(loop_gain)
-    meas ac ugf when loop_db=0 fall=1
-    meas ac phase_at_ugf find loop_phase at=ugf
-    let pm = 180 + phase_at_ugf
+    meas ac peak_db max loop_db
+    if peak_db < 0
+      * below unity gain from 10 Hz to 1 GHz: no crossing, so the loop cannot
+      * ring, and its margin is printed as 180 degrees
+      echo "stability: $loop loop at $point stays below unity gain, peak $&peak_db dB"
+      let ugf = 0
+      let pm = 180
+    else
+      meas ac ugf when loop_db=0 fall=1
+      meas ac phase_at_ugf find loop_phase at=ugf
+      let pm = 180 + phase_at_ugf
+    end
     echo "stability: point $point, $loop loop"
     echo "pm_{$loop}_deg = $&pm"
     echo "ugf_{$loop}_hz_$point = $&ugf"

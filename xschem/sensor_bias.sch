@@ -93,7 +93,7 @@ C {lab_pin.sym} 380 320 0 1 {name=l30 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=CAP_X}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=VDDA}
 T {Tail copy of the sensor current, 1/20 of the mirror input by W/L and about 1/7 with its short L. Regular Vt like every device on MG. Keeps OTA bandwidth in step with the SENSE pole.} 340 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 320 0 0 {name=M45 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 320 0 0 {name=M45 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -102,7 +102,7 @@ C {lab_pin.sym} 820 350 0 0 {name=l33 sig_type=std_logic lab=CAP_X}
 C {lab_pin.sym} 780 320 0 1 {name=l34 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 820 290 0 0 {name=l35 sig_type=std_logic lab=SUPPLY_SW}
 C {lab_pin.sym} 820 320 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-T {Caps the tail copy near a quarter of a PBIAS unit, an eighth of the pull-up cap M14, so the second stage keeps its eight-to-one current up to 50 uA and STAGE1 stays at the diode level. It also keeps DIODE low at 50 uA and 50 mV, so the pair stays saturated.} 740 370 0 0 0.2 0.2 {}
+T {Caps the tail copy below one PBIAS unit (0.7 uA with M8 in series), so DIODE stays low enough at 50 uA and 50 mV for the pair to stay saturated.} 740 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 320 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -423,7 +423,7 @@ C {lab_pin.sym} 1580 1920 0 1 {name=l162 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 1620 1890 0 0 {name=l163 sig_type=std_logic lab=CAP_Y}
 C {lab_pin.sym} 1620 1920 0 0 {name=l164 sig_type=std_logic lab=VDDA}
 T {Replica of the tail copy M8. DETECT compares the replica tail with 1.05 times the DIODE branch current.} 1540 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1920 0 0 {name=M46 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1920 0 0 {name=M46 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
