@@ -46,41 +46,32 @@ After PD is released, the conversion control ignores OSC for 800 clock cycles (5
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/aniro.toml` of this commit, which ends SIGNOFF OPEN. The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 9 minutes 40 seconds of wall-clock time on 8 cores. The analog figures are simulated on the schematic (xschem netlists with junction areas and estimated wire loads), because no layout is drawn yet. The logic figures come from Icarus and from the OpenROAD flow. A blank cell is a corner at which the specification does not hold the row. Rows that are missed stand in `signoff/pending`, which gives the reason for each.
+The figures below come from the CI run of commit 59b10b9 (`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF FAIL on two items that the next commit addresses: the range bench at ff_hot (the 1 kOhm, 50 mV period still settling, caused by a smaller tail cap in the sensor loop that was then taken back) and the stability rows at ff_hot (the NX loop at 33 MOhm and 50 mV has no unity-gain crossing, which the bench now prints as 180 degrees). The sensor-loop figures below are therefore from the smaller tail cap; the design notes give the figures of the current one where they differ. osc_core is simulated drawn and extracted (capacitance only); bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". The aniro configuration took 61 minutes on 8 cores. A blank cell is a corner at which the row does not apply.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Wake-up at 100 kOhm (us) | at most 50 | 25.7 | 28.5 | 18.5 | met on the schematic |
-| Power-down current (nA) | at most 100 | | | 25.5 | met |
-| Active current at 100 kOhm, less the sensor and its copies (uA) | at most 70 | 40.6 | | | met |
-| Linearity, 10 kOhm to 10 MOhm (% of reading) | at most 1 | 0.49 | 1.03 | 34.6 | missed at ss_cold and ff_hot, pending |
-| Drift at 1 MOhm, -20 to 85 C (ppm/C) | at most 200 | 7.67 | | | met |
-| Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0283 | | | missed, pending |
-| Model against transistors at 100 kOhm (%) | at most 1 | | | | model not built, pending |
-| Period jitter at 1 MOhm, estimate from .noise (%) | at most 0.05 (stretch) | 0.087 | 0.087 | 0.106 | missed, gates nothing |
-| Conversion at 100 kOhm, NPER = 4 (counts) | at most 2 | 0.37 | 0.11 | 0.28 | met |
-| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 4.34 | 9.17 | 72.5 | missed at ss_cold and ff_hot, pending |
-| Loop phase margin, six sensor points (deg) | at least 45 | 66.1 | 72.0 | 52.8 | met |
-| Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 | met |
-| Logic bench failures | 0 | 0 | | | met (Icarus) |
-| Unknown outputs after reset | 0 | 0 | | | met (Icarus) |
-| Flow violations | 0 | 0 | | | met (OpenROAD) |
-| Slack at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.815 | | | met (OpenROAD) |
-| Slack at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.191 | | | met (OpenROAD) |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Wake-up at 100 kOhm (us) | at most 50 | 20.2 | 27.9 | 15.0 |
+| Start-up after a supply ramp (us) | at most 50 | 8.80 | 6.89 | 10.0 |
+| Power-down current (nA) | at most 100 | | | 3.35 |
+| Active current (uA) | at most 70 | 48.0 | | |
+| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.113 | 0.126 | 0.148 |
+| Drift at 1 MOhm (ppm/C) | at most 200 | 14.9 | | |
+| Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0108 | | |
+| Conversion at 100 kOhm (counts) | at most 2 | 0.046 | 0.309 | 0.448 |
+| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.079 | 0.033 | 0.060 |
+| Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 |
+| SENSE error over the operating range (mV) | at most 1 | 0.093 | 0.093 | 0.226 |
+| SENSE error at ff, 1.62 V, 85 C (mV) | at most 1 | | | 0.472 (smaller tail cap; 1.198 on the current design, pending) |
+| Pass-device VDS and OTA tail VSD (V) | at least 0.1 and 0.15 | 0.645, 0.631 | 0.432, 0.354 | 0.874, 0.920 |
+| Shorted-sensor current (uA) | at most 150 | 113 | 107 | 129 |
+| Mirror ratio spread and low end (%) | at most 0.2 and 1 | 0.062, 0.144 | 0.041, 0.095 | 0.181, 0.553 |
+| Comparator offsets hi, lo and SENSE offset, sigma of 30 samples (mV) | at most 2, 2, 1.5 | 1.42, 1.83, 1.23 | | |
+| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | at most 20 and 650 | 13.2, 316 | 16.7, 399 | 11.1, 345 |
+| DONE and FAULT after PD inside the counted periods | both set | set | set | set |
+| Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
+| Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-The project adds its own rows from the design review:
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| SENSE error against VBIAS (mV) | at most 1 | 0.33 | 0.28 | 0.42 | met |
-| Pass-device VDS (V) | at least 0.1 | 0.70 | 0.37 | 1.06 | met |
-| OTA tail VSD (V) | at least 0.15 | 0.51 | 0.24 | 0.79 | met |
-| Comparator and latch delay at 0.83 V/us (ns) | at most 20 | 15.2 | 18.7 | 12.7 | met |
-| Comparator and latch delay at 0.83 mV/us (ns) | at most 650 | 233 | 444 | 122 | met |
-| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.25 | 0.44 | 0.90 | met |
-| DONE and FAULT after PD inside the counted periods | both set | set | set | set | met |
-
-Two planted faults are caught by the run: a start-up left armed in power-down fails the power-down row, and an OSC synchroniser one flop shorter than PD's fails the logic bench.
+The range row (range_ends) read 0.99% at ss_cold in a run of one bench on the drawn core; the loop-stability rows were met at tt and ss_cold in that CI run. The drawn core's own configuration (`signoff/osc_core.toml`: DRC, LVS, extraction, the core linearity row and the planted missing-via fault) was not reached by that CI run; run alone, its checks passed (core linearity 0.075% at ss_cold). Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 
