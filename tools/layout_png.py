@@ -16,9 +16,12 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(gds, 0)
-    props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.isfile(props):
-        view.load_layer_props(props)
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("layout_png: PDK_ROOT is not set, so the kit's layer colours cannot be found")
+    props = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.path.isfile(props):
+        sys.exit(f"layout_png: the kit's layer properties are missing: {props}")
+    view.load_layer_props(props)
     view.max_hier()
     view.zoom_fit()
 
