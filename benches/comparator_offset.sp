@@ -25,40 +25,31 @@ rsensor sense vssa 100k
 csensor sense vssa 5p
 cload osc vssa 20f
 
-* ramp node held by a source, swept through each threshold
-vcap xcore.cap vssa 0.75
+* ramp node driven by a source: a slow rise through each threshold, 25 uV/us over
+* +-30 mV, after 20 us at the start of the window
+vcap xcore.cap vssa pwl(0 1.13 20u 1.13 2.42m 1.19 2.44m 0.309 2.46m 0.309 4.86m 0.369)
 
 .control
 set num_threads=1
 
-* Sweep coarsely over +-60 mV, then in 20 uV steps over +-1 mV around the
-* coarse trip. Each output is found where it crosses half the supply, and
-* each offset is trip minus threshold, printed before the next sweep makes a
-* new plot.
-echo "comparator_offset: upper threshold"
-dc vcap 1.10 1.22 1m
+* A DC sweep found each point only by gmin stepping (about 0.9 s a point),
+* because the latch on the comparator outputs holds Newton's method off. A
+* slow transient ramp finds the same trip: at 25 uV/us the comparator's delay
+* moves it by about 20 uV, which agrees with a 20 uV DC sweep of the same
+* sample within 21 uV. Each output is found where it crosses half the
+* supply, and each offset is the ramp at the trip minus the threshold there.
+echo "comparator_offset: slow ramps through both thresholds"
+tran 2u 4.86m
 let half = v(supply)[0] / 2
-meas dc coarse_hi when v(xcore.hi)=half cross=1
-let start = coarse_hi - 1m
-let stop = coarse_hi + 1m
-dc vcap $&start $&stop 20u
-let half = v(supply)[0] / 2
-meas dc trip_hi when v(xcore.hi)=half cross=1
-meas dc vth_hi_at_trip find v(vth_hi) at=trip_hi
-let offset_hi_mv = (trip_hi - vth_hi_at_trip) * 1000
+meas tran trip_hi when v(xcore.hi)=half cross=1 from=20u to=2.42m
+meas tran cap_hi find v(xcore.cap) at=trip_hi
+meas tran vth_hi_at_trip find v(vth_hi) at=trip_hi
+let offset_hi_mv = (cap_hi - vth_hi_at_trip) * 1000
 print offset_hi_mv
-
-echo "comparator_offset: lower threshold"
-dc vcap 0.279 0.399 1m
-let half = v(supply)[0] / 2
-meas dc coarse_lo when v(xcore.lo)=half cross=1
-let start = coarse_lo - 1m
-let stop = coarse_lo + 1m
-dc vcap $&start $&stop 20u
-let half = v(supply)[0] / 2
-meas dc trip_lo when v(xcore.lo)=half cross=1
-meas dc vth_lo_at_trip find v(vth_lo) at=trip_lo
-let offset_lo_mv = (trip_lo - vth_lo_at_trip) * 1000
+meas tran trip_lo when v(xcore.lo)=half cross=1 from=2.46m to=4.86m
+meas tran cap_lo find v(xcore.cap) at=trip_lo
+meas tran vth_lo_at_trip find v(vth_lo) at=trip_lo
+let offset_lo_mv = (cap_lo - vth_lo_at_trip) * 1000
 print offset_lo_mv
 .endc
 .end

@@ -11,17 +11,18 @@ save v(osc)
 
 * run cold, at 27 C and hot
 option temp = -20
-tran 50n 700u
+* longest step about a thousandth of the period at 1 MOhm
+tran 200n 700u
 wrdata tm20.txt v(osc)
 destroy all
 
 option temp = 27
-tran 50n 700u
+tran 200n 700u
 wrdata t27.txt v(osc)
 destroy all
 
 option temp = 85
-tran 50n 700u
+tran 200n 700u
 wrdata t85.txt v(osc)
 destroy all
 .endc

@@ -120,11 +120,11 @@ alter vhold acmag=0
 alter vbias_source acmag=1
 alter vramp_high acmag=1
 alter vramp_low acmag=1
-noise v(charge_current) vbias_source dec 20 0.1 100meg
-noise v(sink_current) vbias_source dec 20 0.1 100meg
-noise v(down_current) vbias_source dec 20 0.1 100meg
-noise v(xosc_high.xhigh.n2) vramp_high dec 20 0.1 100meg
-noise v(xosc_low.xlow.n2) vramp_low dec 20 0.1 100meg
+noise v(charge_current) vbias_source dec 10 0.1 100meg
+noise v(sink_current) vbias_source dec 10 0.1 100meg
+noise v(down_current) vbias_source dec 10 0.1 100meg
+noise v(xosc_high.xhigh.n2) vramp_high dec 10 0.1 100meg
+noise v(xosc_low.xlow.n2) vramp_low dec 10 0.1 100meg
 
 * write the spectra
 setplot noise1

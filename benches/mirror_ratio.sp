@@ -10,7 +10,10 @@ Mirror ratios against the sensor current from 15 nA to 50 uA
 
 vsup sup 0 {vdd}
 rsup sup vdda 1
-vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+* Start active from the operating point. A release from power-down made three
+* fifths of the time steps in the first 0.1 ms. From the operating point every
+* current is within 0.001% of its final value 0.5 ms in (tt, drawn core).
+vpd pd_src 0 0
 rpd pd_src pd 100
 
 * references through 10 kOhm with 100 pF
@@ -25,8 +28,8 @@ rlow low_source vth_lo 10k
 clow vth_lo 0 100p
 
 * ramp node: held low until the comparators have reset the latch, then at 0.75 V,
-* pulsed above VTH_HI at 3 ms to steer the sink into CAP, and held again
-vcap_src cap_src 0 pwl(0 0 30u 0 40u 0.75 3m 0.75 3.002m 1.3 3.02m 1.3 3.022m 0.75)
+* pulsed above VTH_HI at 1 ms to steer the sink into CAP, and held again
+vcap_src cap_src 0 pwl(0 0 30u 0 40u 0.75 1m 0.75 1.002m 1.3 1.02m 1.3 1.022m 0.75)
 
 * point i15n: 15nA through 33.3meg Ohm at 0.5 V
 xbias_i15n vdda 0 pd nbias_i15n pbias_i15n bias_core
@@ -103,12 +106,12 @@ csensor_i50u sense_i50u 0 5p
 .control
 set num_threads=1
 save i(vin_i15n) i(vcap_i15n) i(vin_i50n) i(vcap_i50n) i(vin_i150n) i(vcap_i150n) i(vin_i500n) i(vcap_i500n) i(vin_i1u5) i(vcap_i1u5) i(vin_i5u) i(vcap_i5u) i(vin_i15u) i(vcap_i15u) i(vin_i50u) i(vcap_i50u)
-echo "mirror_ratio: transient, 3.6 ms"
-tran 1u 3.6m 0 2u
+echo "mirror_ratio: transient, 1.6 ms"
+tran 1u 1.6m 0 2u
 foreach point i15n i50n i150n i500n i1u5 i5u i15u i50u
-  meas tran input_$point avg i(vin_$point) from=2.8m to=3m
-  meas tran charge_$point avg i(vcap_$point) from=2.8m to=3m
-  meas tran net_$point avg i(vcap_$point) from=3.4m to=3.6m
+  meas tran input_$point avg i(vin_$point) from=0.8m to=1m
+  meas tran charge_$point avg i(vcap_$point) from=0.8m to=1m
+  meas tran net_$point avg i(vcap_$point) from=1.4m to=1.6m
   let input = input_$point
   let charge = charge_$point
   let sink = charge_$point - net_$point

@@ -44,21 +44,21 @@ set wr_singlescale
 set wr_vecnames
 save v(osc) i(vmeter)
 
-* run 50 us past release, then three falling edges. The estimate is the typical
-* schematic's period; the drawn core at ss_cold runs about 28% slower, so the run
-* lasts 4.2 estimated periods past 60 us.
-* Slow ramps take finer steps, because the comparator trip is placed only to
-* within a step and the periods must repeat within 0.05%.
+* Run 30 us past release, then three falling edges. A run whose first two
+* periods still differ by 0.05% fails in the post script. The
+* estimate is the typical schematic's period, and the drawn core at ss_cold runs
+* about 28% slower, so the run lasts 4.2 estimated periods past 40 us.
+* The longest step is a thousandth of a period. With Gear and tight charge
+* control, the steps near each trip are set by the truncation error, not by
+* this bound: at tt on the drawn core, a thousandth in place of the four and
+* sixteen thousandths used before moved the periods of the linearity bench at
+* 10 kOhm, 300 kOhm and 10 MOhm by at most 0.0008%.
 foreach current 50e-6 5e-6 500e-9 50e-9
   echo "osc_core_linearity: input $current A"
   alter iref dc = $current
   let period = 98.5e-12 / $current
-  let stop = 60e-6 + 4.2 * period
-  let divisions = 4000
-  if $current lt 10e-6
-    let divisions = 16000
-  end
-  let step = period / divisions
+  let stop = 40e-6 + 4.2 * period
+  let step = period / 1000
   tran $&step $&stop
   wrdata i{$current}.txt v(osc) i(vmeter)
   destroy all

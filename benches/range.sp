@@ -9,28 +9,31 @@ set wr_singlescale
 set wr_vecnames
 save v(osc)
 
+* The longest step is about a thousandth of the period, as in the linearity bench
+
 * 1 kOhm at 50 mV
+* Periods here settle slowest, within 0.015% 25 us after release at ff_hot.
 alter rsensor = 1000
 alter vbias_source dc = 0.05
-tran 0.5n 70u
+tran 2n 50u
 wrdata r1k_50mv.txt v(osc)
 destroy all
 
 * 100 kOhm and 1 MOhm at 0.5 V
 alter vbias_source dc = 0.5
 alter rsensor = 100e3
-tran 5n 125u
+tran 20n 125u
 wrdata r100k.txt v(osc)
 destroy all
 
 alter rsensor = 1e6
-tran 12n 700u
+tran 200n 700u
 wrdata r1m.txt v(osc)
 destroy all
 
 * 33 MOhm, the longest run of the project
 alter rsensor = 33e6
-tran 0.4u 20.9m
+tran 7u 20.9m
 wrdata r33m.txt v(osc)
 destroy all
 .endc

@@ -11,13 +11,16 @@ vshort short vssa 0
 set num_threads=1
 save i(vshort) v(sense)
 
+* Release is at 5 us. On the drawn core at ff_hot the current through 0 Ohm
+* averaged 127.7 uA 25 to 30 us after release and 128.0 uA from 35 to 55 us,
+* so the mean 25 to 35 us after release is within 0.2% of the settled current.
 * ngspice raises the 0 Ohm short to 1 pOhm
 foreach short 0 100
   echo "shorted: SENSE to VSSA through $short Ohm"
   alterparam rshort=$short
   reset
-  tran 5n 60u
-  meas tran isensor avg i(vshort) from=40u to=60u
+  tran 5n 40u
+  meas tran isensor avg i(vshort) from=30u to=40u
   let sensor_ua = isensor * 1e6
   echo "sensor_ua = $&sensor_ua"
 end

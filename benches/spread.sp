@@ -8,7 +8,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc)
-tran 50n 700u
+* longest step about a thousandth of the period at 1 MOhm
+tran 200n 700u
 wrdata spread.txt v(osc)
 .endc
 .end

@@ -223,7 +223,7 @@ C {lab_pin.sym} 780 960 0 1 {name=l82 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 820 930 0 0 {name=l83 sig_type=std_logic lab=FLOOR11}
 C {lab_pin.sym} 820 960 0 0 {name=l84 sig_type=std_logic lab=VDDA}
 T {Tail floor stack.} 740 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M13 W=64 L=1 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M13 W=32 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1220 990 0 0 {name=l85 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1180 960 0 1 {name=l86 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 1220 930 0 0 {name=l87 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1220 960 0 0 {name=l88 sig_type=std_logic lab=VSSA}
-T {Second stage, regular Vt like the lower load. Sized so that STAGE1 sits at DIODE while it carries eight times the tail, which takes the systematic offset out over the 1.5 nA to 50 uA range.} 1140 1010 0 0 0.2 0.2 {}
+T {Second stage, regular Vt like the lower load. Half the width at which STAGE1 would sit at DIODE with eight times the tail, which splits the offset of STAGE1 from DIODE between low current and 50 uA, where M16 takes part of the capped pull-up.} 1140 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 960 0 0 {name=M59 W=32 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

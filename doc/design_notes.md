@@ -36,9 +36,11 @@ Each entry is a failure met while the circuit was built, with its cause and the 
 
 **SENSE 1.2 mV above VBIAS at low bias and low current.** Points that no bench used (bias under 0.5 V, sensor current well under 1 uA) put SENSE 1.2 mV above VBIAS at tt and 2.6 mV at ff_hot, a 2.4% and 5% period error at 50 mV. The second stage ran on a bias that did not follow the tail, so at a small tail STAGE1 sat away from the load diode's level and the loop kept a systematic offset. The second stage now runs on eight times the tail current through a capped pull-up, so STAGE1 sits at the diode's level from 1.5 nA to 50 uA. The headroom bench now covers the corners of the operating range (1 kOhm at 50 mV, 10 kOhm to 33 MOhm at 0.5 V and 50 mV, at most 50 uA), and its row holds every point.
 
-**SENSE 1.2 mV below VBIAS at ff, 1.62 V and 85 C (open).** A run of the headroom bench at that crossing of the specification's ranges missed its row at 1 kOhm and 50 mV (1.198 mV; the other ten points lie within 0.22 mV). An operating point there showed the cause: the tail copy was capped at 0.82 uA by M45, and the pull-up of the second stage at 1.94 uA by M14, the cap that bounds the current into a shorted sensor. Of those 1.94 uA, M16 took 0.82 uA at 48 uA of pass current, so M13 carried 1.13 uA where the eight-to-one ratio wants about 6.6 uA, and STAGE1 sat 65 mV below DIODE. The crossing is kept as the row `sense_accuracy_low_supply`, which is on the pending list.
+**SENSE 1.2 mV below VBIAS at ff, 1.62 V and 85 C.** A run of the headroom bench at that crossing of the specification's ranges missed its row at 1 kOhm and 50 mV (1.198 mV; the other ten points lie within 0.22 mV). An operating point there showed the cause: the tail copy was capped at 0.82 uA by M45, and the pull-up of the second stage at 1.94 uA by M14, the cap that bounds the current into a shorted sensor. Of those 1.94 uA, M16 took 0.82 uA at 48 uA of pass current, so M13 carried 1.13 uA where the eight-to-one ratio wants about 6.6 uA, and STAGE1 sat 65 mV below DIODE. The crossing is kept as the row `sense_accuracy_low_supply`.
 
 - Attempt 1: the tail cap a quarter as wide (M45 and its replica M46 at W = 1 um), an eighth of the pull-up cap. The same point then read 0.47 mV and ss_cold 0.093 mV at worst, with the margins at ff_hot at 53.9 degrees or more (`headroom` and `stability`, schematic). But the smaller tail slowed the loop at high current: on the drawn core wake-up at 100 kOhm read 27.9 us at ss_cold against 17.0 us in an earlier run with the wider cap (that run still used trapezoidal steps), and at 1 kOhm and 50 mV at ff_hot the period was still settling with a time constant of about 2.5 us 60 us after release, so the range bench's stop rule failed (sign-off run of the CI). The change was taken back. A fix must keep the tail at high current, so it needs a pull-up that can grow with the sensor current while the current into a shorted sensor stays bounded some other way.
+- Attempt 2: M16 at W = 0.42 um, a 1/95 replica of M15, and M14 at W = 12 um, so that M16 takes half the share of the pull-up at 50 uA. The point read 0.61 mV, but the shorted-sensor current at ff_hot rose to 322 uA against the 150 uA row (`headroom` and `shorted`, schematic). The drive limit sets the shorted current at the replica ratio times the capped pull-up, and M16 takes the operating current over that shorted current as its share of the pull-up. Both are fixed by the 150 uA row, so no sizing of M16 and M14 alone can help. The change was taken back.
+- Attempt 3, kept: M13 at half the width (W = 32 um). In steady state M13 carries what the pull-up leaves, so its width sets only the level of STAGE1 at that current and leaves its transconductance nearly unchanged. At 50 uA the shortfall against what M13 needs at the diode level falls from about 5.8 to 2.9 times, and at low current M13 now runs at twice its balanced current, where the first stage's gain is high. The worst SENSE error at ff, 1.62 V and 85 C is 0.746 mV, at ff_hot 0.363 mV (0.525 mV before), at ss_cold 0.179 mV and at tt 0.191 mV. At ff, 1.62 V, 85 C with res and cap high it is 0.907 mV, the least margin found. The shorted current (127.8 uA at ff_hot), wake-up at ss_cold (16.2 us) and the loop margins at ff_hot, ss_cold and the crossings (51.1 degrees or more) still hold (`headroom`, `shorted`, `wake` and `stability`, with sensor_bias on the schematic in every run and osc_core extracted in all but the tt and ff_hot headroom runs and the ff_hot stability run).
 
 **Offset of 3.3 mV sigma.** The mismatch budget asks for about 1.5 mV. A 280 um2 input pair, 96 um2 loads and regular-Vt lower loads under lvt upper halves cut it to about 1.2 mV sigma (`sense_offset`, 30 samples at tt).
 
@@ -101,7 +103,7 @@ The second cut replaces the lvt diode mirror and the source-switched sink. Every
 
 ## Comparators, second cut
 
-**Offsets of 5.0 and 8.1 mV sigma.** The first cut's active loads could only grow in area by adding capacitance to the fast nodes, so matching and the delay law pulled against each other. Each comparator now has a preamplifier with a large input pair (32 um2 a side in comparator_hi, 144 um2 in comparator_lo) and poly-resistor loads, which match to a few tenths of a percent with little capacitance, ahead of a five-transistor second stage whose offset the preamplifier's gain of about 8 divides, and an output stage that copies the second stage's mirror diode. Power-down clamps hold every stage so that neither output pulses at release. The offsets are 1.35 mV sigma for comparator_hi and 1.20 mV for comparator_lo over 30 samples at tt (`comparator_offset`, schematic); the sign-off run holds them on the drawn core (README). Each DC point of that bench needs gmin stepping, so a sample takes three to seven minutes.
+**Offsets of 5.0 and 8.1 mV sigma.** The first cut's active loads could only grow in area by adding capacitance to the fast nodes, so matching and the delay law pulled against each other. Each comparator now has a preamplifier with a large input pair (32 um2 a side in comparator_hi, 144 um2 in comparator_lo) and poly-resistor loads, which match to a few tenths of a percent with little capacitance, ahead of a five-transistor second stage whose offset the preamplifier's gain of about 8 divides, and an output stage that copies the second stage's mirror diode. Power-down clamps hold every stage so that neither output pulses at release. The offsets are 1.35 mV sigma for comparator_hi and 1.20 mV for comparator_lo over 30 samples at tt (`comparator_offset`, schematic); the sign-off run holds them on the drawn core (README).
 
 ## Crossings of the specification's ranges
 
@@ -110,13 +112,13 @@ Each block's shortest bench was run once, outside CI, on the schematic at the cr
 | Block and bench | Figure | ff, 1.62 V, 85 C, res and cap low | ss, 1.62 V, -20 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
 |---|---|---|---|---|
 | bias_core, `startup` | settling after release and after the supply ramp (us) | 2.21 and 5.12 | 1.91 and 4.31 | 3.05 and 5.90 |
-| sensor_bias, `headroom` | largest SENSE error (mV) | 1.198, missed at 1 kOhm and 50 mV | 0.116 | 0.558 |
+| sensor_bias, `headroom` | largest SENSE error (mV) | 0.746 (1.198 before M13 was narrowed) | 0.189 (0.116) | 0.387 (0.558), and 0.907 at 1.62 V |
 | | smallest pass-device VDS and tail VSD (V) | 0.511 and 0.543 | 0.432 and 0.280 | 0.874 and 0.866 |
 | sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 59.5, 53.3, 61.5, 56.1 | 66.4, 51.2, 60.8, 60.9 | 64.0, 57.0, 61.7, 64.3 |
 | sensor_mirror, `mirror_ratio` | ratio spread and low-end error (%) | 0.149 and 0.428 | 0.037 and 0.091 | 0.158 and 0.462 |
 | comparators and latch, `comparator_delay` | delay at 0.83 V/us and 0.83 mV/us (ns) | 8.98 and 446 | 10.4 and 544 | 9.27 and 274 |
 
-One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). That crossing is now the row `sense_accuracy_low_supply`, which CI runs and which stands on the pending list; the one attempt to mend it was taken back.
+One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). That crossing is now the row `sense_accuracy_low_supply`, which CI runs. The third attempt to mend it, a narrower M13, is kept, and the headroom and stability runs of the crossings were repeated on that design with osc_core extracted (the figures in parentheses are from before it, on the schematic).
 
 ## Layout of the oscillator core
 
@@ -182,6 +184,8 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 **The NX loop at 33 MOhm and 50 mV has no unity-gain crossing at ff_hot.** On the drawn core the sign-off run's stability bench found no crossing for the NX loop at 1.5 nA, and the row failed for want of a value. Its loop gain there stays at or below -18.5 dB from 10 Hz to 1 GHz (scratch rerun of that deck), with -10 degrees at 10 Hz, so the loop cannot ring. The bench now prints a margin of 180 degrees for a loop whose gain stays below unity over the whole sweep, with a line that names the loop and its peak gain.
 
 **Periods at 1 MOhm wandered by 0.07% in 7 of 30 mismatch samples.** On the drawn core the spread bench's stop rule (two periods within 0.05%) failed in samples 2, 6, 7, 9, 17, 25 and 29; the other 23 gave a sigma/mean of 0.0103. A scratch run of sample 2 over 1.6 ms showed no settling trend: the periods moved between 222.84 and 223.03 us. The comparator trips were steady (HI at 0.41 mV below VTH_HI every time), but the lowest point of CAP after the LO trip took one of two levels 1.5 mV apart: in some periods CAP stepped down by 1.7 mV within 2 ns of the switch. A step of about 11 fC on 6.4 pF at the switch, in some periods and not in others, is a numerical effect rather than a circuit one when the default charge tolerance of the step control is 10 fC. With a charge tolerance of 1e-16 the wander fell to 0.02%, and with Gear integration as well (`method=gear chgtol=1e-16 trtol=1`, as the comparator delay and mirror-ratio benches already used) all six periods read 223.032 us. The fixtures of the macro benches, the supply-ramp bench and the core's linearity bench now set these options.
+
+**Start-up after the supply ramp jumped from 0.64 to 24.6 us at ss_cold.** After M13 was narrowed, the wake_ramp bench read 24.6 us at ss_cold on the drawn core, with 5 ns and 20 ns steps alike. In both designs the oscillation had settled before the ramp ended (the first full period within 0.7% of the final one). Now its last edge before the end of the ramp falls 0.4 us before it, so the row counts from the next edge, a period later. The figure can move by up to one period (25 us at 100 kOhm) with the phase of the oscillation at the end of the ramp, which still leaves it inside the 50 us limit.
 
 ## Jitter estimate
 
