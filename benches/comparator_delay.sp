@@ -58,7 +58,8 @@ cload_slow osc_slow vssa 20f
 set num_threads=1
 save v(supply) v(xfast.cap) v(x83mv.cap) v(x8mv.cap) v(xslow.cap) v(osc_fast) v(osc_83mv) v(osc_8mv) v(osc_slow) v(vth_hi_fast) v(vth_lo_fast) v(vth_hi_83mv) v(vth_lo_83mv) v(vth_hi_8mv) v(vth_lo_8mv) v(vth_hi_slow) v(vth_lo_slow)
 echo "comparator_delay: ramps of 0.83 V/us down to 0.83 mV/us, 4 ms"
-tran 200n 4m
+* A 1 us step bound gives the delays of a 200 ns bound at tt (13.2 and 316 ns)
+tran 1u 4m
 let half = v(supply)[0] / 2
 
 * Upper threshold: CAP rising through VTH_HI to OSC falling, searched from

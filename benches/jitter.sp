@@ -50,9 +50,10 @@ hsink sink_current 0 vsink -1
 hdown_hold down_hold 0 vhold -1
 hdown down_current down_hold vsink -1
 
-* A loop through a 1e12 H choke sets each CAP so that the comparator output rests at half supply, and
-* opens above a microhertz. Noise is read at the first-stage output N2, because the later stages switch
-* during a real crossing and do not filter it.
+* Each CAP is held by a source and stepped by bisection until the comparator output sits at half
+* supply. A trip-point loop cannot be used, because the comparator gain from CAP to its output is
+* above 1e7 and Newton iteration does not converge with such a loop closed. Noise is read at the
+* first-stage output N2, because the later stages switch during a real crossing and do not filter it.
 
 * Each comparator core has a supply of its own, because its mirror carries no sensor current here
 * and its noise would otherwise reach the ramp currents through the shared 1 Ohm.
@@ -64,11 +65,8 @@ xbias_high vdda_high vssa pd nbias_high pbias_high bias_core
 xosc_high vdda_high vssa pd drain_high drain_high nin_high nin_high mg_high vth_hi vth_lo osc_high nbias_high pbias_high osc_core
 cosc_high osc_high vssa 5f
 vtrip_high trip_high vssa 1.16
-etrip_high ramp_high trip_high adjust_high vssa 1
+voffset_high ramp_high trip_high dc 0
 vramp_high xosc_high.cap ramp_high dc 0 ac 0
-efeed_high feed_high vssa half xosc_high.hi 10
-lfeed_high feed_high adjust_high 1e12
-cfeed_high adjust_high vssa 1
 
 * low comparator at its trip point
 vsupply_low supply_low 0 {vdd}
@@ -77,11 +75,8 @@ xbias_low vdda_low vssa pd nbias_low pbias_low bias_core
 xosc_low vdda_low vssa pd drain_low drain_low nin_low nin_low mg_low vth_hi vth_lo osc_low nbias_low pbias_low osc_core
 cosc_low osc_low vssa 5f
 vtrip_low trip_low vssa 0.339
-etrip_low ramp_low trip_low adjust_low vssa 1
+voffset_low ramp_low trip_low dc 0
 vramp_low xosc_low.cap ramp_low dc 0 ac 0
-efeed_low feed_low vssa half xosc_low.lo 10
-lfeed_low feed_low adjust_low 1e12
-cfeed_low adjust_low vssa 1
 
 .control
 set num_threads=1
@@ -93,6 +88,65 @@ echo "jitter: estimate from .noise, not a periodic noise analysis"
 ac lin 1 1k 1k
 let capacitance = -imag(i(vhold)) / (2 * pi * 1k)
 set capacitance = "$&capacitance"
+
+* bisect each ramp offset over +-20 mV until the output is within 1 mV of half supply
+* The bracket is kept in the const plot, because strings carry only six digits and the trip
+* must be found to well below a nanovolt.
+setplot const
+let high_below = -20m
+let high_above = 20m
+let low_below = -20m
+let low_above = 20m
+let high_offset = 0
+let low_offset = 0
+set high_done = 0
+set low_done = 0
+set step = 0
+while $step lt 40
+  setplot const
+  let high_offset = (high_below + high_above) / 2
+  let low_offset = (low_below + low_above) / 2
+  alter voffset_high dc = high_offset
+  alter voffset_low dc = low_offset
+  op
+
+  * read which side of the trip each output is on
+  let high_out = v(xosc_high.hi) - v(half)
+  let low_out = v(xosc_low.lo) - v(half)
+  let high_above_trip = high_out gt 0
+  let low_above_trip = low_out gt 0
+  set high_above_trip = "$&high_above_trip"
+  set low_above_trip = "$&low_above_trip"
+  if abs(high_out) lt 1m
+    set high_done = 1
+  end
+  if abs(low_out) lt 1m
+    set low_done = 1
+  end
+  echo "jitter: trip search $step, outputs $&high_out V and $&low_out V from half supply"
+
+  * narrow the brackets still open
+  setplot const
+  if $high_done eq 0
+    if $high_above_trip
+      let high_above = high_offset
+    else
+      let high_below = high_offset
+    end
+  end
+  if $low_done eq 0
+    if $low_above_trip
+      let low_above = low_offset
+    else
+      let low_below = low_offset
+    end
+  end
+  if $high_done and $low_done
+    break
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
 
 * check the operating point
 op
@@ -120,22 +174,21 @@ alter vhold acmag=0
 alter vbias_source acmag=1
 alter vramp_high acmag=1
 alter vramp_low acmag=1
+* each spectrum is in the plot before its integrated noise
 noise v(charge_current) vbias_source dec 10 0.1 100meg
-noise v(sink_current) vbias_source dec 10 0.1 100meg
-noise v(down_current) vbias_source dec 10 0.1 100meg
-noise v(xosc_high.xhigh.n2) vramp_high dec 10 0.1 100meg
-noise v(xosc_low.xlow.n2) vramp_low dec 10 0.1 100meg
-
-* write the spectra
-setplot noise1
+setplot previous
 wrdata jitter_charge.txt onoise_spectrum
-setplot noise3
+noise v(sink_current) vbias_source dec 10 0.1 100meg
+setplot previous
 wrdata jitter_sink.txt onoise_spectrum
-setplot noise5
+noise v(down_current) vbias_source dec 10 0.1 100meg
+setplot previous
 wrdata jitter_down.txt onoise_spectrum
-setplot noise7
+noise v(xosc_high.xhigh.n2) vramp_high dec 10 0.1 100meg
+setplot previous
 wrdata jitter_high.txt onoise_spectrum inoise_spectrum
-setplot noise9
+noise v(xosc_low.xlow.n2) vramp_low dec 10 0.1 100meg
+setplot previous
 wrdata jitter_low.txt onoise_spectrum inoise_spectrum
 
 * The values file is written last and only from a good operating point, so the post script fails

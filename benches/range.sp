@@ -33,7 +33,9 @@ destroy all
 
 * 33 MOhm, the longest run of the project
 alter rsensor = 33e6
-tran 7u 20.9m
+* At 2.5 mV/ms the trip needs a finer step; with 7 us the periods at ss_cold
+* differed by 0.11%
+tran 0.4u 20.9m
 wrdata r33m.txt v(osc)
 destroy all
 .endc

@@ -167,7 +167,7 @@ def test_unequal_comparator_noise_lands_in_its_own_contribution(louder):
 
 
 def test_comparator_gain_must_be_flat_at_low_frequency():
-    print("comparator noise: trip loop still closed")
+    print("comparator noise: gain not flat at low frequency")
     table = comparator_table(1e-7, 1e6)
     table[:5, 2] *= np.linspace(2.0, 1.0, 5)
     with pytest.raises(jitter.JitterError):

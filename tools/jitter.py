@@ -165,7 +165,7 @@ def input_referred(spectrum):
     gain = output / referred
     first_decade = frequency <= frequency[0] * 10
     if np.ptp(gain[first_decade]) > GAIN_FLATNESS * gain[0]:
-        raise JitterError("comparator gain is not flat over the first decade; the trip-point loop is still closed")
+        raise JitterError("comparator gain is not flat over the first decade")
     return frequency, output / gain[0]
 
 

@@ -189,7 +189,11 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 
 ## Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay. It reads 0.112% at tt against the stretch goal of 0.05%, mostly from the sink path and from the flicker noise of comparator_lo.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay.
+
+**No operating point with the comparators held at their trip.** After the comparators were rebuilt, the bench gave no value at any corner. A loop through a 1e12 H choke used to hold each comparator's CAP at its trip, but the gain from CAP to HI is now above 3e7 (HI moves from 0.08 V to 1.74 V within 50 nV of CAP), and Newton iteration fails with that loop closed. Gmin and source stepping and node sets failed too, so ngspice fell back to a short transient for the operating point, which left the comparator outputs 0.9 V from half supply and SENSE 91 mV off, and every analysis repeated that failed search. The loops are gone. Each comparator core's CAP is a fixed source plus an offset, and the control section bisects both offsets over +-20 mV until each output lies within 1 mV of half supply (about 31 operating points), before the unchanged check of the operating point. The bench then reads 0.0768% at tt, 0.0398% at ss_cold and 0.0801% at ff_hot on the drawn core (single `signoff sim` runs, 2.5 to 5 minutes each), against the stretch goal of 0.05%.
+
+Two faults of the estimate remain open. On the schematic at tt the operating-point check still fails (HI 30.8 mV from half supply), because the latch of each core holds either state near the trip and the output jumps across half supply. And on the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise to the low-frequency gain, so at tt and ff_hot the comparator's input noise reads about 780 uV against 230 uV on the schematic, and this term is most of the estimate there. The figures at tt and ff_hot are therefore pessimistic until the noise is referred with the gain at each frequency.
 
 ## Conversion control
 
