@@ -46,32 +46,37 @@ After PD is released, the conversion control ignores OSC for 800 clock cycles (5
 
 ## Results
 
-The figures below come from the CI run of commit 59b10b9 (`bash .ci/run` on a clean clone with an empty HOME), which ended SIGNOFF FAIL on two items that the next commit addresses: the range bench at ff_hot (the 1 kOhm, 50 mV period still settling, caused by a smaller tail cap in the sensor loop that was then taken back) and the stability rows at ff_hot (the NX loop at 33 MOhm and 50 mV has no unity-gain crossing, which the bench now prints as 180 degrees). The sensor-loop figures below are therefore from the smaller tail cap; the design notes give the figures of the current one where they differ. osc_core is simulated drawn and extracted (capacitance only); bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". The aniro configuration took 61 minutes on 8 cores. A blank cell is a corner at which the row does not apply.
+The figures below come from the CI run of commit 9c61981 (`bash .ci/run` on a clean clone with an empty HOME). The macro's configuration ended SIGNOFF OPEN, with model_agreement as its only failed row, which stands on the pending list because the model is not built yet. osc_core is simulated drawn and extracted (capacitance only) in every macro row. bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". A blank cell is a corner at which the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Wake-up at 100 kOhm (us) | at most 50 | 20.2 | 27.9 | 15.0 |
-| Start-up after a supply ramp (us) | at most 50 | 8.80 | 6.89 | 10.0 |
+| Wake-up at 100 kOhm (us) | at most 50 | 12.2 | 16.2 | 8.42 |
+| Start-up after a supply ramp (us) | at most 50 | 2.69 | 24.6 | 7 |
 | Power-down current (nA) | at most 100 | | | 3.35 |
-| Active current (uA) | at most 70 | 48.0 | | |
-| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.113 | 0.126 | 0.148 |
-| Drift at 1 MOhm (ppm/C) | at most 200 | 14.9 | | |
+| Active current (uA) | at most 70 | 48.3 | | |
+| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.129 | 0.138 | 0.168 |
+| Drift at 1 MOhm (ppm/C) | at most 200 | 14.6 | | |
 | Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0108 | | |
-| Conversion at 100 kOhm (counts) | at most 2 | 0.046 | 0.309 | 0.448 |
-| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.079 | 0.033 | 0.060 |
+| Jitter at 1 MOhm, stretch (%) | at most 0.05 | not measured | 0.0398 | 0.0801 |
+| Conversion at 100 kOhm (counts) | at most 2 | 0.0158 | 0.262 | 0.563 |
+| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.102 | 0.0134 | 0.0339 |
+| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.737 | 1.04 | 0.576 |
+| Sensor loop phase margin (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
+| MG and NX loop phase margins (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
+| Sensor loop margin at 33 MOhm and 50 mV (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
 | Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 |
-| SENSE error over the operating range (mV) | at most 1 | 0.093 | 0.093 | 0.226 |
-| SENSE error at ff, 1.62 V, 85 C (mV) | at most 1 | | | 0.472 (smaller tail cap; 1.198 on the current design, pending) |
-| Pass-device VDS and OTA tail VSD (V) | at least 0.1 and 0.15 | 0.645, 0.631 | 0.432, 0.354 | 0.874, 0.920 |
-| Shorted-sensor current (uA) | at most 150 | 113 | 107 | 129 |
-| Mirror ratio spread and low end (%) | at most 0.2 and 1 | 0.062, 0.144 | 0.041, 0.095 | 0.181, 0.553 |
-| Comparator offsets hi, lo and SENSE offset, sigma of 30 samples (mV) | at most 2, 2, 1.5 | 1.42, 1.83, 1.23 | | |
-| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | at most 20 and 650 | 13.2, 316 | 16.7, 399 | 11.1, 345 |
+| SENSE error over the operating range (mV) | at most 1 | 0.191 | 0.179 | 0.367 |
+| SENSE error at ff, 1.62 V, 85 C (mV) | at most 1 | | | 0.746 |
+| Pass-device VDS and OTA tail VSD (V) | at least 0.1 and 0.15 | 0.645, 0.566 | 0.431, 0.297 | 0.874, 0.847 |
+| Shorted-sensor current (uA) | at most 150 | 112 | 105 | 128 |
+| Mirror ratio spread and low end (%) | at most 0.2 and 1 | 0.0615, 0.144 | 0.0406, 0.0946 | 0.181, 0.553 |
+| Comparator offsets hi, lo and SENSE offset, sigma of 30 samples (mV) | at most 2, 2, 1.5 | 1.42, 1.82, 1.23 | | |
+| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | at most 20 and 650 | 13.2, 316 | 16.7, 399 | 11.2, 345 |
 | DONE and FAULT after PD inside the counted periods | both set | set | set | set |
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-The range row (range_ends) read 0.99% at ss_cold in a run of one bench on the drawn core; the loop-stability rows were met at tt and ss_cold in that CI run. The drawn core's own configuration (`signoff/osc_core.toml`: DRC, LVS, extraction, the core linearity row and the planted missing-via fault) was not reached by that CI run; run alone, its checks passed (core linearity 0.075% at ss_cold). Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing. At tt its operating-point search did not converge after M13 of sensor_bias was narrowed, and the run reached signoff's 30-minute time-out (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0835, 0.0752 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 39.8 minutes on 8 cores (266 CPU minutes), against the 30 minutes that CI aims at: 35.6 minutes for the macro's configuration, whose last 2.5 minutes were the jitter run at tt alone, and then 4.2 minutes for the drawn core's. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

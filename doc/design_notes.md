@@ -114,7 +114,7 @@ Each block's shortest bench was run once, outside CI, on the schematic at the cr
 | bias_core, `startup` | settling after release and after the supply ramp (us) | 2.21 and 5.12 | 1.91 and 4.31 | 3.05 and 5.90 |
 | sensor_bias, `headroom` | largest SENSE error (mV) | 0.746 (1.198 before M13 was narrowed) | 0.189 (0.116) | 0.387 (0.558), and 0.907 at 1.62 V |
 | | smallest pass-device VDS and tail VSD (V) | 0.511 and 0.543 | 0.432 and 0.280 | 0.874 and 0.866 |
-| sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 59.5, 53.3, 61.5, 56.1 | 66.4, 51.2, 60.8, 60.9 | 64.0, 57.0, 61.7, 64.3 |
+| sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 62.5, 54.6, 61.4, 61.5 (59.5, 53.3, 61.5, 56.1) | 66.4, 51.1, 60.6, 60.9 (66.4, 51.2, 60.8, 60.9) | 64.2, 56.8, 61.5, 64.6 (64.0, 57.0, 61.7, 64.3) |
 | sensor_mirror, `mirror_ratio` | ratio spread and low-end error (%) | 0.149 and 0.428 | 0.037 and 0.091 | 0.158 and 0.462 |
 | comparators and latch, `comparator_delay` | delay at 0.83 V/us and 0.83 mV/us (ns) | 8.98 and 446 | 10.4 and 544 | 9.27 and 274 |
 
@@ -173,7 +173,7 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 
 ## Benches
 
-**Periods did not repeat within 0.05% at 100 kOhm.** With a 20 ns print step (which ngspice also takes as its largest step) and reltol 1e-4, the periods at 100 kOhm scattered by 0.15%, because the comparator trip was placed only to within a step. A step of T/4000 brings the scatter under 0.002%, at about 13 s for the wake bench. The period benches use that step. The 10 kOhm point then takes 91 s of the 180 s linearity run at tt.
+**Periods did not repeat within 0.05% at 100 kOhm.** With a 20 ns print step (which ngspice also takes as its largest step) and reltol 1e-4, the periods at 100 kOhm scattered by 0.15%, because the comparator trip was placed only to within a step. A step of T/4000 brings the scatter under 0.002%, at about 13 s for the wake bench. The period benches use that step. The 10 kOhm point then takes 91 s of the 180 s linearity run at tt. Gear integration with tight charge control (below) later made this bound unneeded.
 
 **The longest run.** The 33 MOhm point of the range bench at ss_cold (20.9 ms of transient at steps of 1.6 us) took 10.3 s of wall-clock time on one core, run alone outside signoff. The whole range bench took 2 min 33 s there, most of it the 1 kOhm point at 0.5 ns steps.
 
@@ -187,11 +187,23 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 
 **Start-up after the supply ramp jumped from 0.64 to 24.6 us at ss_cold.** After M13 was narrowed, the wake_ramp bench read 24.6 us at ss_cold on the drawn core, with 5 ns and 20 ns steps alike. In both designs the oscillation had settled before the ramp ended (the first full period within 0.7% of the final one). Now its last edge before the end of the ramp falls 0.4 us before it, so the row counts from the next edge, a period later. The figure can move by up to one period (25 us at 100 kOhm) with the phase of the oscillation at the end of the ramp, which still leaves it inside the 50 us limit.
 
+**A sign-off run of 86 minutes.** The CI run of the design before M13 was narrowed took 86.5 minutes on 8 cores, 545 CPU minutes, against the 30 minutes that CI aims at. Most of it went to five benches, and each was made cheaper without a change to what it measures:
+
+| Bench | Cause | Fix | Check |
+|---|---|---|---|
+| `comparator_offset` | every DC point needed gmin stepping (about 0.9 s a point, 444 points, 3 to 7 minutes a sample, 30 samples) | a slow ramp of 25 uV/us through each threshold in one transient, 9 s a sample | the first sample reads -3.226 and -1.669 mV against -3.23 and -1.69 mV from the 20 uV DC sweep |
+| `linearity`, `range`, `osc_core_linearity` | steps bounded at T/4000 and T/16000, and 60 us of oscillation before the timed periods | a bound of T/1000, and timing from 35 us | periods at 10 kOhm, 300 kOhm and 10 MOhm moved by at most 0.0008% at tt, and the 10 kOhm periods settle within 0.01% 10 us after release |
+| `mirror_ratio` | the release from power-down made three fifths of the steps of eight whole copies | start from the operating point and read after 0.8 ms | the same figures at all three corners (0.0615, 0.0406 and 0.1811%) in 3.4 minutes instead of 10 to 12 |
+| `jitter` | every analysis repeated a failed operating point (see the jitter estimate) | trip found by bisection, 10 points a decade | 2.5 to 5 minutes a corner |
+| `comparator_delay` | four whole cores for 4 ms under a 200 ns step bound | a 1 us bound | the same delays at tt (13.2 and 316 ns) |
+
+The shorted-sensor current is now averaged 25 to 35 us after release, within 0.2% of its settled value, and the wake, supply-ramp, activity, spread and drift benches bound their steps at about a thousandth of a period. One coarser bound failed and was taken back: at 7 us the 33 MOhm periods of the range bench differed by 0.11% at ss_cold and the stop rule failed the run, so that point keeps 0.4 us steps. signoff starts runs in the order of the rows, so the rows of the longest project benches now come first. The CI run of commit 9c61981 then took 39.8 minutes (266 CPU minutes), still above the aim: the macro's configuration ran 35.6 minutes, with the jitter run at tt (below) alone for its last 2.5, and the drawn core's configuration followed in 4.2 minutes. The largest benches left are the four-core delay bench (about 9 minutes a corner), the conversions with the 16 MHz clock (about 5 minutes each) and the linearity bench (about 8 minutes a corner).
+
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay.
 
-**No operating point with the comparators held at their trip.** After the comparators were rebuilt, the bench gave no value at any corner. A loop through a 1e12 H choke used to hold each comparator's CAP at its trip, but the gain from CAP to HI is now above 3e7 (HI moves from 0.08 V to 1.74 V within 50 nV of CAP), and Newton iteration fails with that loop closed. Gmin and source stepping and node sets failed too, so ngspice fell back to a short transient for the operating point, which left the comparator outputs 0.9 V from half supply and SENSE 91 mV off, and every analysis repeated that failed search. The loops are gone. Each comparator core's CAP is a fixed source plus an offset, and the control section bisects both offsets over +-20 mV until each output lies within 1 mV of half supply (about 31 operating points), before the unchanged check of the operating point. The bench then reads 0.0768% at tt, 0.0398% at ss_cold and 0.0801% at ff_hot on the drawn core (single `signoff sim` runs, 2.5 to 5 minutes each), against the stretch goal of 0.05%.
+**No operating point with the comparators held at their trip.** After the comparators were rebuilt, the bench gave no value at any corner. A loop through a 1e12 H choke used to hold each comparator's CAP at its trip, but the gain from CAP to HI is now above 3e7 (HI moves from 0.08 V to 1.74 V within 50 nV of CAP), and Newton iteration fails with that loop closed. Gmin and source stepping and node sets failed too, so ngspice fell back to a short transient for the operating point, which left the comparator outputs 0.9 V from half supply and SENSE 91 mV off, and every analysis repeated that failed search. The loops are gone. Each comparator core's CAP is a fixed source plus an offset, and the control section bisects both offsets over +-20 mV until each output lies within 1 mV of half supply (about 31 operating points), before the unchanged check of the operating point. With the wider M13 of that time the bench read 0.0768% at tt, 0.0398% at ss_cold and 0.0801% at ff_hot on the drawn core (single `signoff sim` runs, 2.5 to 5 minutes each), against the stretch goal of 0.05%. In the CI run of commit 9c61981, with M13 narrowed, ss_cold and ff_hot read the same, but at tt the operating points of the search failed again (gmin and source stepping) and the run reached signoff's 30-minute time-out, so the row is not measured there.
 
 Two faults of the estimate remain open. On the schematic at tt the operating-point check still fails (HI 30.8 mV from half supply), because the latch of each core holds either state near the trip and the output jumps across half supply. And on the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise to the low-frequency gain, so at tt and ff_hot the comparator's input noise reads about 780 uV against 230 uV on the schematic, and this term is most of the estimate there. The figures at tt and ff_hot are therefore pessimistic until the noise is referred with the gain at each frequency.
 
