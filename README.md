@@ -76,7 +76,7 @@ The figures below come from the CI run of commit 9c61981 (`bash .ci/run` on a cl
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-The jitter row is a stretch goal and gates nothing. At tt its operating-point search did not converge after M13 of sensor_bias was narrowed, and the run reached signoff's 30-minute time-out (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0835, 0.0752 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 39.8 minutes on 8 cores (266 CPU minutes), against the 30 minutes that CI aims at: 35.6 minutes for the macro's configuration, whose last 2.5 minutes were the jitter run at tt alone, and then 4.2 minutes for the drawn core's. Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing. At tt its operating-point search did not converge after M13 of sensor_bias was narrowed, and the run reached signoff's 30-minute time-out (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0835, 0.0752 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 39.8 minutes on 8 cores (266 CPU minutes), against the 30 minutes that CI aims at: 35.6 minutes for the macro's configuration, whose last 2.5 minutes were the jitter run at tt alone, and then 4.2 minutes for the drawn core's. With osc_core as its schematic instead (`signoff sim --schematic`, single runs of commit bdb9c06, which has the circuit of 9c61981), wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.112 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.129, 0.138 and 0.168% extracted. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 
