@@ -51,11 +51,19 @@ include logic.mk
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each into its own log, printed in turn; any failure fails the target
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=(); for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 test: all pytest signoff
 

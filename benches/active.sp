@@ -6,8 +6,8 @@ Aniro active current at 100 kOhm
 .control
 set num_threads=1
 save v(osc) i(vsupply) v(sense)
-* longest step about a thousandth of the period at 100 kOhm
-tran 20n 125u
+* longest step a 250th of the period at 100 kOhm (fixture)
+tran 80n 125u
 set wr_singlescale
 set wr_vecnames
 wrdata active.txt v(osc) i(vsupply) v(sense)

@@ -5,6 +5,13 @@
 * period to period, by up to 1.7 mV on CAP, and periods at 1 MOhm wandered by
 * 0.07% in a deterministic run
 .option method=gear chgtol=1e-16 trtol=1
+*
+* Longest step: a 250th of the period up to 1 MOhm, a thousandth above. With Gear and this
+* charge control the steps near each trip are set by the truncation error below 1 MOhm: a 250th
+* in place of a thousandth moved the periods of the linearity bench from 10 kOhm to 1 MOhm by at
+* most 0.002% at tt, ss_cold and ff_hot on the drawn core. At 3 MOhm and above the comparators'
+* slow trips need the finer bound: at ss_cold and ff_hot a 2 us bound at 3 MOhm put two
+* successive periods 0.5% apart.
 
 * supply through 1 Ohm
 vsupply supply 0 {vdd}

@@ -38,10 +38,12 @@ clow_slow vth_lo_slow vssa 100p
 * Sensor currents of 50 uA, 5 uA, 500 nA and 50 nA give charge ramps of
 * 0.83 V/us, 83 mV/us, 8.3 mV/us and 0.83 mV/us on 6 pF. Each current is
 * switched off once its core has passed both thresholds, so the faster
-* cores do not set the time step for the rest of the run.
+* cores do not set the time step for the rest of the run. The slowest
+* corner, ss_cold, passes the lower threshold at 18.1 us, 31.8 us, 269 us
+* and 2.60 ms on the drawn core.
 isense_fast drain_fast vssa pwl(0 0 5u 0 5.01u 50u 20u 50u 20.01u 0)
-isense_83mv drain_83mv vssa pwl(0 0 5u 0 5.01u 5u 80u 5u 80.01u 0)
-isense_8mv drain_8mv vssa pwl(0 0 5u 0 5.01u 500n 700u 500n 700.01u 0)
+isense_83mv drain_83mv vssa pwl(0 0 5u 0 5.01u 5u 40u 5u 40.01u 0)
+isense_8mv drain_8mv vssa pwl(0 0 5u 0 5.01u 500n 330u 500n 330.01u 0)
 isense_slow drain_slow vssa pwl(0 0 5u 0 5.01u 50n)
 
 * cores and their output loads
@@ -57,9 +59,9 @@ cload_slow osc_slow vssa 20f
 .control
 set num_threads=1
 save v(supply) v(xfast.cap) v(x83mv.cap) v(x8mv.cap) v(xslow.cap) v(osc_fast) v(osc_83mv) v(osc_8mv) v(osc_slow) v(vth_hi_fast) v(vth_lo_fast) v(vth_hi_83mv) v(vth_lo_83mv) v(vth_hi_8mv) v(vth_lo_8mv) v(vth_hi_slow) v(vth_lo_slow)
-echo "comparator_delay: ramps of 0.83 V/us down to 0.83 mV/us, 4 ms"
+echo "comparator_delay: ramps of 0.83 V/us down to 0.83 mV/us, 3 ms"
 * A 1 us step bound gives the delays of a 200 ns bound at tt (13.2 and 316 ns)
-tran 1u 4m
+tran 1u 3m
 let half = v(supply)[0] / 2
 
 * Upper threshold: CAP rising through VTH_HI to OSC falling, searched from
@@ -75,18 +77,18 @@ meas tran cross_hi_fast when v(xfast.cap)=v(vth_hi_fast) rise=1 from=15u to=20u
 meas tran edge_hi_fast when v(osc_fast)=$&half fall=1 from=cross_hi_fast to=20u
 meas tran cross_lo_fast when v(xfast.cap)=v(vth_lo_fast) fall=1 from=edge_hi_fast to=20u
 meas tran edge_lo_fast when v(osc_fast)=$&half rise=1 from=edge_hi_fast to=20u
-meas tran cross_hi_83mv when v(x83mv.cap)=v(vth_hi_83mv) rise=1 from=15u to=80u
-meas tran edge_hi_83mv when v(osc_83mv)=$&half fall=1 from=cross_hi_83mv to=80u
-meas tran cross_lo_83mv when v(x83mv.cap)=v(vth_lo_83mv) fall=1 from=edge_hi_83mv to=80u
-meas tran edge_lo_83mv when v(osc_83mv)=$&half rise=1 from=edge_hi_83mv to=80u
-meas tran cross_hi_8mv when v(x8mv.cap)=v(vth_hi_8mv) rise=1 from=15u to=700u
-meas tran edge_hi_8mv when v(osc_8mv)=$&half fall=1 from=cross_hi_8mv to=700u
-meas tran cross_lo_8mv when v(x8mv.cap)=v(vth_lo_8mv) fall=1 from=edge_hi_8mv to=700u
-meas tran edge_lo_8mv when v(osc_8mv)=$&half rise=1 from=edge_hi_8mv to=700u
-meas tran cross_hi_slow when v(xslow.cap)=v(vth_hi_slow) rise=1 from=15u to=4m
-meas tran edge_hi_slow when v(osc_slow)=$&half fall=1 from=cross_hi_slow to=4m
-meas tran cross_lo_slow when v(xslow.cap)=v(vth_lo_slow) fall=1 from=edge_hi_slow to=4m
-meas tran edge_lo_slow when v(osc_slow)=$&half rise=1 from=edge_hi_slow to=4m
+meas tran cross_hi_83mv when v(x83mv.cap)=v(vth_hi_83mv) rise=1 from=15u to=40u
+meas tran edge_hi_83mv when v(osc_83mv)=$&half fall=1 from=cross_hi_83mv to=40u
+meas tran cross_lo_83mv when v(x83mv.cap)=v(vth_lo_83mv) fall=1 from=edge_hi_83mv to=40u
+meas tran edge_lo_83mv when v(osc_83mv)=$&half rise=1 from=edge_hi_83mv to=40u
+meas tran cross_hi_8mv when v(x8mv.cap)=v(vth_hi_8mv) rise=1 from=15u to=330u
+meas tran edge_hi_8mv when v(osc_8mv)=$&half fall=1 from=cross_hi_8mv to=330u
+meas tran cross_lo_8mv when v(x8mv.cap)=v(vth_lo_8mv) fall=1 from=edge_hi_8mv to=330u
+meas tran edge_lo_8mv when v(osc_8mv)=$&half rise=1 from=edge_hi_8mv to=330u
+meas tran cross_hi_slow when v(xslow.cap)=v(vth_hi_slow) rise=1 from=15u to=3m
+meas tran edge_hi_slow when v(osc_slow)=$&half fall=1 from=cross_hi_slow to=3m
+meas tran cross_lo_slow when v(xslow.cap)=v(vth_lo_slow) fall=1 from=edge_hi_slow to=3m
+meas tran edge_lo_slow when v(osc_slow)=$&half rise=1 from=edge_hi_slow to=3m
 
 * figures
 let delay_fast_ns = (edge_hi_fast - cross_hi_fast) * 1e9

@@ -1,19 +1,23 @@
 * Aniro conversion count check
 
 .csparam nominal_period={0.197n * rsense}
+.csparam settle_periods={settle_periods}
 
 .control
 set num_threads=1
 save osc done fault half c31 c30 c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18
 + c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-* Stop four periods after DONE rises, or at 400 us
+* Stop when DONE rises, or at 400 us, then run settle_periods estimated periods
+* more for the settled check (none where the bench does not use it)
 stop when v(done) > 0.5
 tran 0.1u 400u
 if v(done)[length(time) - 1] gt 0.5
-  let tsettled = time[length(time) - 1] + 4.5 * nominal_period + 1u
-  delete all
-  stop when time > $&tsettled
-  resume
+  if settle_periods gt 0
+    let tsettled = time[length(time) - 1] + settle_periods * nominal_period + 1u
+    delete all
+    stop when time > $&tsettled
+    resume
+  end
 end
 
 * Read FAULT and COUNT at the end of the run
@@ -75,13 +79,15 @@ else
       echo count_error = $&count_error
 
       * Compare COUNT with two settled periods after DONE
-      meas tran tafter when v(osc)=$&threshold fall=1 td=$&tdone
-      meas tran tlater when v(osc)=$&threshold fall=3 td=$&tdone
-      let settled_period = (tlater - tafter) / 2
-      let settled_error = abs(count - 4 * settled_period * 16e6)
-      let settled_period_us = settled_period * 1e6
-      echo settled_period_us = $&settled_period_us
-      echo settled_error = $&settled_error
+      if settle_periods gt 0
+        meas tran tafter when v(osc)=$&threshold fall=1 td=$&tdone
+        meas tran tlater when v(osc)=$&threshold fall=3 td=$&tdone
+        let settled_period = (tlater - tafter) / 2
+        let settled_error = abs(count - 4 * settled_period * 16e6)
+        let settled_period_us = settled_period * 1e6
+        echo settled_period_us = $&settled_period_us
+        echo settled_error = $&settled_error
+      end
     end
   end
 end

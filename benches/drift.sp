@@ -11,18 +11,19 @@ save v(osc)
 
 * run cold, at 27 C and hot
 option temp = -20
-* longest step about a thousandth of the period at 1 MOhm
-tran 200n 700u
+* longest step a 250th of the period at 1 MOhm (fixture); the third edge after 55 us
+* comes near 563 us at tt
+tran 0.8u 620u
 wrdata tm20.txt v(osc)
 destroy all
 
 option temp = 27
-tran 200n 700u
+tran 0.8u 620u
 wrdata t27.txt v(osc)
 destroy all
 
 option temp = 85
-tran 200n 700u
+tran 0.8u 620u
 wrdata t85.txt v(osc)
 destroy all
 .endc

@@ -138,7 +138,9 @@ csensor_p33m50 sense_p33m50 0 5p
 .control
 set num_threads=1
 echo "headroom: transient from the operating point"
-tran 100n 100u
+* Averages from 40 to 50 us read within 0.4 nV of those from 80 to 100 us in all eleven
+* cases at tt on the drawn core.
+tran 100n 50u
 
 * reference of each case
 foreach case p1k50 p10k50 p100k50 p1m50 p10m50 p33m50
@@ -156,10 +158,10 @@ foreach case p1k50 p10k p10k50 p100k p100k50 p1m p1m50 p10m p10m50 p33m p33m50
   let vds = v(drain_$case) - v(sense_$case)
   let vsd = v(xsensor_{$case}.supply_sw) - v(xsensor_{$case}.tail)
   let iota = i(vsup_$case)
-  meas tran error_avg avg error from=80u to=100u
-  meas tran vds_avg avg vds from=80u to=100u
-  meas tran vsd_avg avg vsd from=80u to=100u
-  meas tran iota_avg avg iota from=80u to=100u
+  meas tran error_avg avg error from=40u to=50u
+  meas tran vds_avg avg vds from=40u to=50u
+  meas tran vsd_avg avg vsd from=40u to=50u
+  meas tran iota_avg avg iota from=40u to=50u
   let sense_error_mv = abs(error_avg) * 1000
   let ota_ua = -iota_avg * 1e6
   echo "sense_error_mv = $&sense_error_mv"

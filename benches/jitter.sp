@@ -55,12 +55,13 @@ hdown down_current down_hold vsink -1
 * above 1e7 and Newton iteration does not converge with such a loop closed. Noise is read at the
 * first-stage output N2, because the later stages switch during a real crossing and do not filter it.
 
-* Each comparator core has a supply of its own, because its mirror carries no sensor current here
-* and its noise would otherwise reach the ramp currents through the shared 1 Ohm.
+* Each comparator core has an ideal supply of its own. Shared, its mirror's noise would reach the
+* ramp currents through the 1 Ohm; through any resistance, the latch's supply current when it
+* toggles moves the input by microvolts, which the gain of 1e7 turns into hysteresis, so that the
+* operating point lands on either side of the trip and the bisection does not close.
 
 * high comparator at its trip point
-vsupply_high supply_high 0 {vdd}
-rsupply_high supply_high vdda_high 1
+vsupply_high vdda_high 0 {vdd}
 xbias_high vdda_high vssa pd nbias_high pbias_high bias_core
 xosc_high vdda_high vssa pd drain_high drain_high nin_high nin_high mg_high vth_hi vth_lo osc_high nbias_high pbias_high osc_core
 cosc_high osc_high vssa 5f
@@ -69,8 +70,7 @@ voffset_high ramp_high trip_high dc 0
 vramp_high xosc_high.cap ramp_high dc 0 ac 0
 
 * low comparator at its trip point
-vsupply_low supply_low 0 {vdd}
-rsupply_low supply_low vdda_low 1
+vsupply_low vdda_low 0 {vdd}
 xbias_low vdda_low vssa pd nbias_low pbias_low bias_core
 xosc_low vdda_low vssa pd drain_low drain_low nin_low nin_low mg_low vth_hi vth_lo osc_low nbias_low pbias_low osc_core
 cosc_low osc_low vssa 5f
@@ -163,42 +163,42 @@ set threshold_low = "$&threshold_low"
 let ok = charge_dc gt 0 and sink_dc gt charge_dc and sense_error lt 5m and high_error lt 10m and low_error lt 10m
 set ok = "$&ok"
 
-* sweep the ramp currents across the window
-dc vhold 0.3 1.2 0.05
-let charge_sweep = i(vhold)
-let discharge_sweep = -i(vhold) - i(vsink)
-wrdata jitter_ramp.txt charge_sweep discharge_sweep
-
-* noise of the ramp currents and comparators
-alter vhold acmag=0
-alter vbias_source acmag=1
-alter vramp_high acmag=1
-alter vramp_low acmag=1
-* each spectrum is in the plot before its integrated noise
-noise v(charge_current) vbias_source dec 10 0.1 100meg
-setplot previous
-wrdata jitter_charge.txt onoise_spectrum
-noise v(sink_current) vbias_source dec 10 0.1 100meg
-setplot previous
-wrdata jitter_sink.txt onoise_spectrum
-noise v(down_current) vbias_source dec 10 0.1 100meg
-setplot previous
-wrdata jitter_down.txt onoise_spectrum
-noise v(xosc_high.xhigh.n2) vramp_high dec 10 0.1 100meg
-setplot previous
-wrdata jitter_high.txt onoise_spectrum inoise_spectrum
-noise v(xosc_low.xlow.n2) vramp_low dec 10 0.1 100meg
-setplot previous
-wrdata jitter_low.txt onoise_spectrum inoise_spectrum
-
-* The values file is written last and only from a good operating point, so the post script fails
-* on any earlier error.
+* The sweeps run only from a good operating point, and the values file is written last, so the
+* post script fails on any earlier error.
 if $ok
+  * sweep the ramp currents across the window
+  dc vhold 0.3 1.2 0.05
+  let charge_sweep = i(vhold)
+  let discharge_sweep = -i(vhold) - i(vsink)
+  wrdata jitter_ramp.txt charge_sweep discharge_sweep
+
+  * noise of the ramp currents and comparators
+  alter vhold acmag=0
+  alter vbias_source acmag=1
+  alter vramp_high acmag=1
+  alter vramp_low acmag=1
+  * each spectrum is in the plot before its integrated noise
+  noise v(charge_current) vbias_source dec 10 0.1 100meg
+  setplot previous
+  wrdata jitter_charge.txt onoise_spectrum
+  noise v(sink_current) vbias_source dec 10 0.1 100meg
+  setplot previous
+  wrdata jitter_sink.txt onoise_spectrum
+  noise v(down_current) vbias_source dec 10 0.1 100meg
+  setplot previous
+  wrdata jitter_down.txt onoise_spectrum
+  noise v(xosc_high.xhigh.n2) vramp_high dec 10 0.1 100meg
+  setplot previous
+  wrdata jitter_high.txt onoise_spectrum inoise_spectrum
+  noise v(xosc_low.xlow.n2) vramp_low dec 10 0.1 100meg
+  setplot previous
+  wrdata jitter_low.txt onoise_spectrum inoise_spectrum
+
   echo "capacitance = $capacitance" > jitter_values.txt
   echo "threshold_high = $threshold_high" >> jitter_values.txt
   echo "threshold_low = $threshold_low" >> jitter_values.txt
 else
-  echo "jitter: the operating point is off (sensor, comparator trip or ramp currents)"
+  echo "jitter: the operating point is off (sensor, comparator trip or ramp currents); no sweep is run"
 end
 .endc
 .end

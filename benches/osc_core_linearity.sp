@@ -48,17 +48,19 @@ save v(osc) i(vmeter)
 * periods still differ by 0.05% fails in the post script. The
 * estimate is the typical schematic's period, and the drawn core at ss_cold runs
 * about 28% slower, so the run lasts 4.2 estimated periods past 40 us.
-* The longest step is a thousandth of a period. With Gear and tight charge
-* control, the steps near each trip are set by the truncation error, not by
-* this bound: at tt on the drawn core, a thousandth in place of the four and
-* sixteen thousandths used before moved the periods of the linearity bench at
-* 10 kOhm, 300 kOhm and 10 MOhm by at most 0.0008%.
+* Longest step: a 250th of the period down to 500 nA, a thousandth below, as
+* in the macro's benches: with Gear and tight charge control the steps near
+* each trip are set by the truncation error at the faster ramps, while the
+* comparators' slow trips need the finer bound.
 foreach current 50e-6 5e-6 500e-9 50e-9
   echo "osc_core_linearity: input $current A"
   alter iref dc = $current
   let period = 98.5e-12 / $current
   let stop = 40e-6 + 4.2 * period
-  let step = period / 1000
+  let step = period / 250
+  if $current lt 500e-9
+    let step = period / 1000
+  end
   tran $&step $&stop
   wrdata i{$current}.txt v(osc) i(vmeter)
   destroy all

@@ -9,25 +9,25 @@ set wr_singlescale
 set wr_vecnames
 save v(osc)
 
-* The longest step is about a thousandth of the period, as in the linearity bench
+* Longest step: a 250th of the period up to 1 MOhm (fixture); 33 MOhm below
 
 * 1 kOhm at 50 mV
 * Periods here settle slowest, within 0.015% 25 us after release at ff_hot.
 alter rsensor = 1000
 alter vbias_source dc = 0.05
-tran 2n 50u
+tran 8n 50u
 wrdata r1k_50mv.txt v(osc)
 destroy all
 
 * 100 kOhm and 1 MOhm at 0.5 V
 alter vbias_source dc = 0.5
 alter rsensor = 100e3
-tran 20n 125u
+tran 80n 125u
 wrdata r100k.txt v(osc)
 destroy all
 
 alter rsensor = 1e6
-tran 200n 700u
+tran 0.8u 700u
 wrdata r1m.txt v(osc)
 destroy all
 

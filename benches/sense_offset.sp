@@ -30,9 +30,9 @@ csensor sense 0 5p
 .control
 set num_threads=1
 echo "sense_offset: transient from the operating point"
-tran 100n 100u
+tran 100n 50u
 let error = v(sense) - v(vbias)
-meas tran error_avg avg error from=80u to=100u
+meas tran error_avg avg error from=40u to=50u
 let sense_offset_mv = error_avg * 1000
 echo "sense_offset_mv = $&sense_offset_mv"
 .endc

@@ -6,8 +6,8 @@ Aniro wake-up at 100 kOhm
 .control
 set num_threads=1
 save v(osc)
-* longest step about a thousandth of the period at 100 kOhm
-tran 20n 230u
+* longest step a 250th of the period at 100 kOhm (fixture)
+tran 80n 230u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(osc)

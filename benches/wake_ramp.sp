@@ -35,8 +35,8 @@ cload osc vssa 5f
 .control
 set num_threads=1
 save v(osc)
-* longest step about a thousandth of the period at 100 kOhm
-tran 20n 330u
+* longest step a 250th of the period at 100 kOhm (fixture)
+tran 80n 330u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(osc)

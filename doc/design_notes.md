@@ -199,13 +199,28 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 
 The shorted-sensor current is now averaged 25 to 35 us after release, within 0.2% of its settled value, and the wake, supply-ramp, activity, spread and drift benches bound their steps at about a thousandth of a period. One coarser bound failed and was taken back: at 7 us the 33 MOhm periods of the range bench differed by 0.11% at ss_cold and the stop rule failed the run, so that point keeps 0.4 us steps. signoff starts runs in the order of the rows, so the rows of the longest project benches now come first. The CI run of commit 9c61981 then took 39.8 minutes (266 CPU minutes), still above the aim: the macro's configuration ran 35.6 minutes, with the jitter run at tt (below) alone for its last 2.5, and the drawn core's configuration followed in 4.2 minutes. The largest benches left are the four-core delay bench (about 9 minutes a corner), the conversions with the 16 MHz clock (about 5 minutes each) and the linearity bench (about 8 minutes a corner).
 
+**A sign-off run of 39.8 minutes.** After the cuts above, the CI run of commit 9c61981 still took 39.8 minutes. The jitter run at tt alone took 30 minutes (see the jitter estimate); the rest went to benches whose steps or windows were longer than their figures need. Each change below was checked against the figures before it, in single `signoff sim` runs on the drawn core:
+
+| Bench | Cause | Fix | Check |
+|---|---|---|---|
+| `jitter` | the bisection's operating points failed at tt after M13 was narrowed, and the five noise sweeps ran from the failed point | ideal supplies for the two comparator cores (see the jitter estimate); the sweeps run only from a good operating point | tt in 2 minutes instead of the 30-minute time-out |
+| `linearity`, `range`, `spread`, `drift`, `wake`, `wake_ramp`, `active`, `osc_core_linearity` | a step bound of a thousandth of the period at every resistance | a 250th of the period up to 1 MOhm (500 nA into the core), a thousandth above | periods of the linearity bench from 10 kOhm to 1 MOhm within 0.002% at tt, ss_cold and ff_hot; spread samples 1 to 3 within 0.0002% (run at 0.9 us and 600 us; the bench uses 0.8 us and 620 us); range at ss_cold 1.033% against 1.04%; drift 14.56 ppm/C; wake 12.17 us; core linearity 0.0831% against 0.0835% |
+| `spread`, `drift` | 700 us at 1 MOhm, where the third edge after 55 us comes near 563 us (574 us in the slowest sample) | 620 us | the same periods |
+| `comparator_delay` | the 5 uA and 500 nA ramps ran to 80 us and 700 us, and the run to 4 ms, while ss_cold passes the lower threshold at 31.8 us, 269 us and 2.60 ms | 40 us, 330 us and 3 ms, each also the end of its search, so that a slower core fails instead of reading late | 13.21 and 316 ns at tt, as before, in 5.3 minutes instead of 7 |
+| `headroom`, `sense_offset` | 100 us of transient from the operating point, averaged from 80 us | 50 us, averaged from 40 us | all eleven headroom cases at tt within 0.4 nV; `sense_offset` has the same fixture and window and was not rerun on its own |
+| `convert` | 4.5 periods after DONE for a settled check that only the 10 kOhm bench uses | the 100 kOhm run stops at DONE | count error as before |
+
+Three cuts failed and were taken back. (1) Charge tolerance 1e-15 instead of 1e-16 made the linearity bench 40% cheaper and moved the periods up to 1 MOhm by at most 0.002%, but at ss_cold and ff_hot the 3 MOhm periods then wandered by 0.5% between periods, the symptom that set 1e-16 in the first place. (2) A bound of a 250th of the period at 3 and 10 MOhm, or 2 us, gave the same wander at ss_cold and ff_hot, so the slow ramps keep a thousandth. (3) The conversion benches spend about 30 steps on each cycle of the 16 MHz clock, most of a run. A digital clock from `d_osc` made Icarus report time reversals (analog steps taken back after the clock's event), and a triangular clock with two breakpoints a cycle instead of four lost clock edges (COUNT 856 instead of 1458), so the clock stays a pulse with 2 ns edges. Both configurations now run at once from the Makefile, each into its own log.
+
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay.
 
 **No operating point with the comparators held at their trip.** After the comparators were rebuilt, the bench gave no value at any corner. A loop through a 1e12 H choke used to hold each comparator's CAP at its trip, but the gain from CAP to HI is now above 3e7 (HI moves from 0.08 V to 1.74 V within 50 nV of CAP), and Newton iteration fails with that loop closed. Gmin and source stepping and node sets failed too, so ngspice fell back to a short transient for the operating point, which left the comparator outputs 0.9 V from half supply and SENSE 91 mV off, and every analysis repeated that failed search. The loops are gone. Each comparator core's CAP is a fixed source plus an offset, and the control section bisects both offsets over +-20 mV until each output lies within 1 mV of half supply (about 31 operating points), before the unchanged check of the operating point. With the wider M13 of that time the bench read 0.0768% at tt, 0.0398% at ss_cold and 0.0801% at ff_hot on the drawn core (single `signoff sim` runs, 2.5 to 5 minutes each), against the stretch goal of 0.05%. In the CI run of commit 9c61981, with M13 narrowed, ss_cold and ff_hot read the same, but at tt the operating points of the search failed again (gmin and source stepping) and the run reached signoff's 30-minute time-out, so the row is not measured there.
 
-Two faults of the estimate remain open. On the schematic at tt the operating-point check still fails (HI 30.8 mV from half supply), because the latch of each core holds either state near the trip and the output jumps across half supply. And on the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise to the low-frequency gain, so at tt and ff_hot the comparator's input noise reads about 780 uV against 230 uV on the schematic, and this term is most of the estimate there. The figures at tt and ff_hot are therefore pessimistic until the noise is referred with the gain at each frequency.
+**The bisection did not close at tt (mended).** Each comparator core had its own supply through 1 Ohm. When the core's latch toggles, its supply current changes, and the drop across that 1 Ohm moves the comparator's input by microvolts, which a gain of 1e7 turns into hysteresis: near the trip the operating point landed on either side, the outputs stayed near the rails or stuck 0.22 V from half supply, and at tt on the drawn core the 40 steps never brought both within 1 mV. With ideal supplies for the two comparator cores (the ramp-current core keeps its 1 Ohm), the search closes in 31 steps and the whole bench runs in 2 minutes at tt: 0.0764% (single `signoff sim` run on the drawn core, schematic bias_core and sensor_bias), with 772 uV of input noise on the high comparator against 118 uV on the low one. The noise sweeps now run only from a good operating point, so a failed search ends the run at once instead of reaching the time-out.
+
+One fault of the estimate remains open. On the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise at N2 to the low-frequency gain, which is right for the ramp itself (it reaches N2 through that gain), so at tt and ff_hot the comparator's input noise reads about 780 uV against 230 uV on the schematic, and this term is most of the estimate there. Whether that excess noise shows in a real crossing, where the later stages leave their linear region within nanoseconds, has not been settled; until it is, the figures at tt and ff_hot may be pessimistic.
 
 ## Conversion control
 
