@@ -46,7 +46,7 @@ After PD is released, the conversion control ignores OSC for 800 clock cycles (5
 
 ## Results
 
-The figures below come from the CI run of commit 9c61981 (`bash .ci/run` on a clean clone with an empty HOME). The macro's configuration ended SIGNOFF OPEN, with model_agreement as its only failed row, which stands on the pending list because the model is not built yet. osc_core is simulated drawn and extracted (capacitance only) in every macro row. bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". A blank cell is a corner at which the row does not apply.
+The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a clean clone with an empty HOME). The macro's configuration ended SIGNOFF OPEN, with model_agreement as its only failed row, which stands on the pending list because the model is not built yet. osc_core is simulated drawn and extracted (capacitance only) in every macro row. bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". A blank cell is a corner at which the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,13 +54,13 @@ The figures below come from the CI run of commit 9c61981 (`bash .ci/run` on a cl
 | Start-up after a supply ramp (us) | at most 50 | 2.69 | 24.6 | 7 |
 | Power-down current (nA) | at most 100 | | | 3.35 |
 | Active current (uA) | at most 70 | 48.3 | | |
-| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.129 | 0.138 | 0.168 |
+| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.128 | 0.138 | 0.167 |
 | Drift at 1 MOhm (ppm/C) | at most 200 | 14.6 | | |
 | Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0108 | | |
-| Jitter at 1 MOhm, stretch (%) | at most 0.05 | not measured | 0.0398 | 0.0801 |
+| Jitter at 1 MOhm, stretch (%) | at most 0.05 | 0.0764 | 0.0398 | 0.0787 |
 | Conversion at 100 kOhm (counts) | at most 2 | 0.0158 | 0.262 | 0.563 |
 | Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.102 | 0.0134 | 0.0339 |
-| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.737 | 1.04 | 0.576 |
+| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.728 | 1.03 | 0.576 |
 | Sensor loop phase margin (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
 | MG and NX loop phase margins (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
 | Sensor loop margin at 33 MOhm and 50 mV (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
@@ -76,7 +76,7 @@ The figures below come from the CI run of commit 9c61981 (`bash .ci/run` on a cl
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-The jitter row is a stretch goal and gates nothing. At tt its operating-point search did not converge after M13 of sensor_bias was narrowed, and the run reached signoff's 30-minute time-out (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0835, 0.0752 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 39.8 minutes on 8 cores (266 CPU minutes), against the 30 minutes that CI aims at: 35.6 minutes for the macro's configuration, whose last 2.5 minutes were the jitter run at tt alone, and then 4.2 minutes for the drawn core's. With osc_core as its schematic instead (`signoff sim --schematic`, single runs of commit bdb9c06, which has the circuit of 9c61981), wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.112 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.129, 0.138 and 0.168% extracted. Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing; it is missed at tt and ff_hot, mostly through the input noise of comparator_hi on the drawn core, which may read pessimistic there (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0831, 0.0748 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 24.4 minutes on 8 cores, within the 30 minutes that CI aims at: the two configurations run at once, the macro's in 23.7 minutes (about 182 CPU minutes of benches) and the drawn core's within it. With osc_core as its schematic instead (`signoff sim --schematic`, single runs of commit bdb9c06, which has the circuit of a11a0aa but the finer step bounds of before), wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.112 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.128, 0.138 and 0.167% extracted. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 
@@ -84,7 +84,7 @@ You need the tools listed below on PATH and the SKY130 kit under `$PDK_ROOT`. Th
 
     make demo
 
-The second command is what CI runs. It installs the Python packages, builds from source, runs the unit tests and then `signoff run` on every configuration in `signoff/`:
+The second command is what CI runs. It installs the Python packages, builds from source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, all at once, each into `build/signoff-NAME.log`, printing each log when its run ends:
 
     bash .ci/run
 

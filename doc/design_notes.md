@@ -212,6 +212,8 @@ The shorted-sensor current is now averaged 25 to 35 us after release, within 0.2
 
 Three cuts failed and were taken back. (1) Charge tolerance 1e-15 instead of 1e-16 made the linearity bench 40% cheaper and moved the periods up to 1 MOhm by at most 0.002%, but at ss_cold and ff_hot the 3 MOhm periods then wandered by 0.5% between periods, the symptom that set 1e-16 in the first place. (2) A bound of a 250th of the period at 3 and 10 MOhm, or 2 us, gave the same wander at ss_cold and ff_hot, so the slow ramps keep a thousandth. (3) The conversion benches spend about 30 steps on each cycle of the 16 MHz clock, most of a run. A digital clock from `d_osc` made Icarus report time reversals (analog steps taken back after the clock's event), and a triangular clock with two breakpoints a cycle instead of four lost clock edges (COUNT 856 instead of 1458), so the clock stays a pulse with 2 ns edges. Both configurations now run at once from the Makefile, each into its own log.
 
+The CI run of commit a11a0aa then took 24.4 minutes (1464 s) on 8 cores: 23.7 minutes and about 182 CPU minutes of benches for the macro's configuration, with the drawn core's alongside it. Its figures match the run of 9c61981 except where a step bound changed: linearity 0.128, 0.138 and 0.167% (was 0.129, 0.138 and 0.168%), range ends 0.728, 1.03 and 0.576% (was 0.737, 1.04 and 0.576%), core linearity 0.0831, 0.0748 and 0.127% (was 0.0835, 0.0752 and 0.127%); the jitter estimate reads 0.0764% at tt and 0.0787% at ff_hot (was not measured and 0.0801%) with the ideal comparator supplies. The largest benches now are linearity (about 22 CPU minutes over three corners), spread (18), range (15), the 10 kOhm conversion (13) and the delay bench (12), measured from the run folders' times under a full load of eight runs.
+
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay.
