@@ -91,7 +91,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Any corner, 15 nA to 50 uA. DRAIN and MG are both high-impedance nodes with tens of picofarads on MG, and a driver biased only from the sensor current rests at zero current.
      - medium
      - DRAIN is the dominant node with a gate capacitor of its own and a zero, and MG is driven by a follower biased at about the sensor current plus a floor, with a start-up path. The same for NX. See M1 for why the follower has no amplifier ahead of it.
-     - ``stability`` rows ``mirror_loop_stability`` and ``nx_loop_stability`` at seven points and every corner; ``wake`` after release and ``wake_ramp`` (row ``wake_after_supply_ramp``) after a supply ramp. In the CI run of commit a11a0aa (drawn osc_core, extracted; bias_core and sensor_bias schematic) the MG and NX rows were met at every corner: MG loop at least 53.9 degrees (ss_cold) and NX loop at least 61.3 degrees. At ff_hot the NX loop at 33 MOhm and 50 mV stays below unity gain and is printed as 180 degrees. Supply-ramp start-up 2.69, 24.6 and 7.00 us (at ss_cold counted from the edge a period after the one just before the end of the ramp, design notes).
+     - ``stability`` rows ``mirror_loop_stability`` and ``nx_loop_stability`` at seven points and every corner; ``wake`` after release and ``wake_ramp`` (row ``wake_after_supply_ramp``) after a supply ramp. In the CI run of commit a11a0aa (drawn osc_core, extracted; bias_core and sensor_bias schematic) the MG and NX rows were met at every corner: MG loop at least 53.9 degrees (ss_cold) and NX loop at least 61.3 degrees. At ff_hot the NX loop at 33 MOhm and 50 mV stays below unity gain and is printed as 180 degrees. Supply-ramp start-up 2.69, 24.7 and 7.00 us (at ss_cold counted from the edge a period after the one just before the end of the ramp, design notes).
    * - F1
      - ff_hot, 10 MOhm. The lvt mirror input carries 50 nA at 25 mV of VSG, far below saturation, and the 10 MOhm period reads 42% short (linearity 34.6%).
      - high

@@ -51,7 +51,7 @@ The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a cl
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wake-up at 100 kOhm (us) | at most 50 | 12.2 | 16.2 | 8.42 |
-| Start-up after a supply ramp (us) | at most 50 | 2.69 | 24.6 | 7 |
+| Start-up after a supply ramp (us) | at most 50 | 2.69 | 24.7 | 7.00 |
 | Power-down current (nA) | at most 100 | | | 3.35 |
 | Active current (uA) | at most 70 | 48.3 | | |
 | Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.128 | 0.138 | 0.167 |
@@ -76,7 +76,7 @@ The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a cl
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-The jitter row is a stretch goal and gates nothing; it is missed at tt and ff_hot, mostly through the input noise of comparator_hi on the drawn core, which may read pessimistic there (design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0831, 0.0748 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 24.4 minutes on 8 cores, within the 30 minutes that CI aims at: the two configurations run at once, the macro's in 23.7 minutes (about 182 CPU minutes of benches) and the drawn core's within it. With osc_core as its schematic instead (`signoff sim --schematic`, single runs of commit bdb9c06, which has the circuit of a11a0aa but the finer step bounds of before), wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.112 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.128, 0.138 and 0.167% extracted. Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing; on the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there, while the schematic core meets it at every corner (0.0387, 0.0371 and 0.0415%; design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0831, 0.0748 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 24.4 minutes on 8 cores, within the 30 minutes that CI aims at: the two configurations run at once, the macro's in 23.7 minutes (about 182 CPU minutes of benches) and the drawn core's within it. With osc_core as its schematic instead (`signoff sim --schematic` of every analog bench on commit 63513bc, which has the circuit and benches of a11a0aa), every row is met as well; wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.111 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.128, 0.138 and 0.167% extracted. The design notes (Schematic beside extracted) have every row side by side. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

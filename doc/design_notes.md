@@ -214,6 +214,37 @@ Three cuts failed and were taken back. (1) Charge tolerance 1e-15 instead of 1e-
 
 The CI run of commit a11a0aa then took 24.4 minutes (1464 s) on 8 cores: 23.7 minutes and about 182 CPU minutes of benches for the macro's configuration, with the drawn core's alongside it. Its figures match the run of 9c61981 except where a step bound changed: linearity 0.128, 0.138 and 0.167% (was 0.129, 0.138 and 0.168%), range ends 0.728, 1.03 and 0.576% (was 0.737, 1.04 and 0.576%), core linearity 0.0831, 0.0748 and 0.127% (was 0.0835, 0.0752 and 0.127%); the jitter estimate reads 0.0764% at tt and 0.0787% at ff_hot (was not measured and 0.0801%) with the ideal comparator supplies. The largest benches now are linearity (about 22 CPU minutes over three corners), spread (18), range (15), the 10 kOhm conversion (13) and the delay bench (12), measured from the run folders' times under a full load of eight runs.
 
+## Schematic beside extracted
+
+`signoff sim signoff/aniro.toml` with every analog bench and `--schematic -j 8` on commit 63513bc (the circuit and benches of a11a0aa) ran osc_core as its schematic, with estimated wire loads, in 11.3 minutes (81 CPU minutes, against about 182 with the drawn core). Each cell gives the schematic figure, then the extracted one from the CI run of a11a0aa, at tt / ss_cold / ff_hot; a range is the least to the greatest value printed at that corner. Every row is met on both.
+
+| Row | Schematic | Extracted |
+|---|---|---|
+| Wake-up at 100 kOhm (us) | 11.3 / 15.3 / 7.58 | 12.2 / 16.2 / 8.42 |
+| Start-up after a supply ramp (us) | 19.1 / 17.2 / 2.93 | 2.69 / 24.7 / 7.00 |
+| Power-down current at ff_hot (nA) | 3.17 | 3.35 |
+| Active current at tt (uA) | 48.2 | 48.3 |
+| Linearity (%) | 0.115 / 0.111 / 0.166 | 0.128 / 0.138 / 0.167 |
+| Drift at tt (ppm/C) | 9.83 | 14.6 |
+| Mismatch spread (sigma/mean) | 0.0120 | 0.0108 |
+| Jitter, stretch (%) | 0.0387 / 0.0371 / 0.0415 | 0.0764 / 0.0398 / 0.0787 |
+| Conversion at 100 kOhm (counts) | 0.201 / 0.0483 / 0.245 | 0.0158 / 0.262 / 0.563 |
+| Conversion at 10 kOhm, settled (counts) | 0.439 / 0.577 / 0.231 | 0.102 / 0.0134 / 0.0339 |
+| Range ends, worst (%) | 0.778 / 1.00 / 0.524 | 0.728 / 1.03 / 0.576 |
+| Sensor loop phase margin, least (deg) | 64.9 / 70.4 / 59.2 | 64.9 / 70.4 / 59.3 |
+| MG and NX loop phase margins, least (deg) | 54.9, 61.8 / 54.1, 61.5 / 54.4, 61.5 | 54.7, 61.5 / 53.9, 61.3 / 54.3, 61.3 |
+| Sensor loop at 33 MOhm and 50 mV (deg) | 62.2 / 68.6 / 55.5 | 62.2 / 68.6 / 55.7 |
+| Bias start-up settling (us) | 2.49-5.13 / 2.57-5.13 / 2.31-5.02 | the same |
+| SENSE error, worst (mV) | 0.191 / 0.179 / 0.363; 0.746 at ff, 1.62 V | 0.191 / 0.179 / 0.367; 0.746 |
+| Pass VDS and tail VSD, least (V) | 0.646, 0.566 / 0.432, 0.297 / 0.874, 0.847 | the same within 0.1 mV |
+| Shorted-sensor current, worst (uA) | 112 / 105 / 128 | 112 / 105 / 128 |
+| Mirror ratio spread and low end (%) | 0.063, 0.176 / 0.039, 0.094 / 0.157, 0.466 | 0.062, 0.144 / 0.041, 0.095 / 0.181, 0.553 |
+| Comparator offsets hi, lo and SENSE offset at tt (mV sigma) | 1.35, 1.20, 1.23 | 1.42, 1.82, 1.23 |
+| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | 9.21, 292 / 11.4, 373 / 7.84, 319 | 13.2, 316 / 16.7, 399 / 11.2, 345 |
+| DONE and FAULT after PD in the counted periods | set at every corner | set at every corner |
+
+The drawn core is slower where its wiring loads the comparators and latch (delays up by 3 to 5 ns at the fast ramp), its period is about 7% longer (CAP's wiring, 413 fF), and the comparator_hi gain peak raises the jitter estimate (below). The supply-ramp start-up differs by up to a period in either direction, because it counts from the edge after the one just before the end of the ramp, whose phase differs between the two. The conversion errors differ within the one-count quantisation of COUNT against the timed periods.
+
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates the period jitter from `.noise`. Three noise runs give the spectra of the charge current, the sink current and the net discharge current with the ramp node held at 0.75 V. Two more give the input-referred noise of each comparator, held at its trip point and read at its first-stage node. tools/jitter.py weights each ramp's current noise with the window of an integration over the ramp and adds the timing noise of the crossings. The estimate leaves out the imaginary part of the cross-spectrum of the two ramp currents and the comparator delay.
@@ -222,7 +253,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 **The bisection did not close at tt (mended).** Each comparator core had its own supply through 1 Ohm. When the core's latch toggles, its supply current changes, and the drop across that 1 Ohm moves the comparator's input by microvolts, which a gain of 1e7 turns into hysteresis: near the trip the operating point landed on either side, the outputs stayed near the rails or stuck 0.22 V from half supply, and at tt on the drawn core the 40 steps never brought both within 1 mV. With ideal supplies for the two comparator cores (the ramp-current core keeps its 1 Ohm), the search closes in 31 steps and the whole bench runs in 2 minutes at tt: 0.0764% (single `signoff sim` run on the drawn core, schematic bias_core and sensor_bias), with 772 uV of input noise on the high comparator against 118 uV on the low one. The noise sweeps now run only from a good operating point, so a failed search ends the run at once instead of reaching the time-out.
 
-One fault of the estimate remains open. On the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise at N2 to the low-frequency gain, which is right for the ramp itself (it reaches N2 through that gain), so at tt and ff_hot the comparator's input noise reads about 780 uV against 230 uV on the schematic, and this term is most of the estimate there. Whether that excess noise shows in a real crossing, where the later stages leave their linear region within nanoseconds, has not been settled; until it is, the figures at tt and ff_hot may be pessimistic.
+One fault of the estimate remains open. On the drawn core the gain of comparator_hi from its input to N2 rises from 376 at low frequency to about 1450 between 1 and 10 MHz, likely through coupling from the later stages, which sit in their linear region at the held trip. The post script refers the noise at N2 to the low-frequency gain, which is right for the ramp itself (it reaches N2 through that gain), so at tt the comparator's input noise reads 772 uV on the drawn core against 158 uV on the schematic (schematic pass of commit 63513bc, which gives 0.0387, 0.0371 and 0.0415% at tt, ss_cold and ff_hot), and this term is most of the estimate there. Whether that excess noise shows in a real crossing, where the later stages leave their linear region within nanoseconds, has not been settled; until it is, the figures at tt and ff_hot may be pessimistic.
 
 ## Conversion control
 
