@@ -35,7 +35,7 @@ cload osc vssa 5f
 .control
 set num_threads=1
 save v(osc)
-* longest step a 250th of the period at 100 kOhm (fixture)
+* longest step a 250th of the period at 100 kOhm, the rule of the macro fixture
 tran 80n 330u
 set wr_singlescale
 set wr_vecnames

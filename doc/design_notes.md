@@ -194,10 +194,10 @@ The 260 fF between the plates comes from Magic's extraction of the kit's MIM arr
 | `comparator_offset` | every DC point needed gmin stepping (about 0.9 s a point, 444 points, 3 to 7 minutes a sample, 30 samples) | a slow ramp of 25 uV/us through each threshold in one transient, 9 s a sample | the first sample reads -3.226 and -1.669 mV against -3.23 and -1.69 mV from the 20 uV DC sweep |
 | `linearity`, `range`, `osc_core_linearity` | steps bounded at T/4000 and T/16000, and 60 us of oscillation before the timed periods | a bound of T/1000, and timing from 35 us | periods at 10 kOhm, 300 kOhm and 10 MOhm moved by at most 0.0008% at tt, and the 10 kOhm periods settle within 0.01% 10 us after release |
 | `mirror_ratio` | the release from power-down made three fifths of the steps of eight whole copies | start from the operating point and read after 0.8 ms | the same figures at all three corners (0.0615, 0.0406 and 0.1811%) in 3.4 minutes instead of 10 to 12 |
-| `jitter` | every analysis repeated a failed operating point (see the jitter estimate) | trip found by bisection, 10 points a decade | 2.5 to 5 minutes a corner before M13 was narrowed; since then the search fails at tt and the run reaches the 30-minute time-out (see the jitter estimate) |
+| `jitter` | every analysis repeated a failed operating point (see the jitter estimate) | trip found by bisection, 10 points a decade | 2.5 to 5 minutes a corner before M13 was narrowed; after that the search failed at tt and the run reached the 30-minute time-out, since mended (next paragraph) |
 | `comparator_delay` | four whole cores for 4 ms under a 200 ns step bound | a 1 us bound | the same delays at tt (13.2 and 316 ns) |
 
-The shorted-sensor current is now averaged 25 to 35 us after release, within 0.2% of its settled value, and the wake, supply-ramp, activity, spread and drift benches bound their steps at about a thousandth of a period. One coarser bound failed and was taken back: at 7 us the 33 MOhm periods of the range bench differed by 0.11% at ss_cold and the stop rule failed the run, so that point keeps 0.4 us steps. signoff starts runs in the order of the rows, so the rows of the longest project benches now come first. The CI run of commit 9c61981 then took 39.8 minutes (266 CPU minutes), still above the aim: the macro's configuration ran 35.6 minutes, with the jitter run at tt (below) alone for its last 2.5, and the drawn core's configuration followed in 4.2 minutes. The largest benches left are the four-core delay bench (about 9 minutes a corner), the conversions with the 16 MHz clock (about 5 minutes each) and the linearity bench (about 8 minutes a corner).
+The shorted-sensor current is now averaged 25 to 35 us after release, within 0.2% of its settled value, and the wake, supply-ramp, activity, spread and drift benches then bounded their steps at about a thousandth of a period (since relaxed up to 1 MOhm, next paragraph). One coarser bound failed and was taken back: at 7 us the 33 MOhm periods of the range bench differed by 0.11% at ss_cold and the stop rule failed the run, so that point keeps 0.4 us steps. signoff starts runs in the order of the rows, so the rows of the longest project benches now come first. The CI run of commit 9c61981 then took 39.8 minutes (266 CPU minutes), still above the aim: the macro's configuration ran 35.6 minutes, with the jitter run at tt (below) alone for its last 2.5, and the drawn core's configuration followed in 4.2 minutes. The largest benches left are the four-core delay bench (about 9 minutes a corner), the conversions with the 16 MHz clock (about 5 minutes each) and the linearity bench (about 8 minutes a corner).
 
 **A sign-off run of 39.8 minutes.** After the cuts above, the CI run of commit 9c61981 still took 39.8 minutes. The jitter run at tt alone took 30 minutes (see the jitter estimate); the rest went to benches whose steps or windows were longer than their figures need. Each change below was checked against the figures before it, in single `signoff sim` runs on the drawn core:
 
