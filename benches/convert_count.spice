@@ -40,17 +40,16 @@ let tfirst = -1
 let tprevious = -1
 meas tran tdone when v(done)=0.5 rise=1
 
-* Find the last counted falling edge, which closely precedes DONE
+* Find the last counted falling edge, the last one before DONE
 if tdone gt 0
-  let tsearch = tdone - 0.6u
-  meas tran tlast when v(osc)=$&threshold fall=1 td=$&tsearch
+  meas tran tlast when v(osc)=$&threshold fall=last to=$&tdone
 end
 
 * Number the falling edges up to it
 if tlast gt 0
   let edge = 0
   let tedge = 0
-  while (tedge lt tlast - 1n) and (edge lt 100)
+  while (tedge lt tlast - 1n) and (edge lt 1000)
     let edge = edge + 1
     meas tran tedge when v(osc)=$&threshold fall=$&edge
   end

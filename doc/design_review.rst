@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. A review of the first cut added R11 to R13 for the changed mirror and sink, and the findings F1 to F5 from the first cut's sign-off run. M1 to M5 are faults of the changed plan that came up while it was built; the design notes give their analysis, and the circuit takes the fix in the third column. The last column names the test or run that covers each finding and what it shows now.
+The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. A review of the first cut added R11 to R13 for the changed mirror and sink, and the findings F1 to F5 from the first cut's sign-off run. M1 to M5 are faults of the changed plan that came up while it was built, and L1 a use that the specification's ranges allow and the circuit does not serve; the design notes give their analysis, and the circuit takes the fix in the third column. The last column names the test or run that covers each finding and what it shows now.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was read against the specification by reviewers who had no part in it. 
      - medium
      - An ARM node, charged from PBIAS over about 2 us after release, holds the latch in the charge state until the bias lines run.
      - ``wake`` at every corner; ``comparator_delay``, whose first upper crossing lies after arming. Met in the CI run of commit a11a0aa (drawn osc_core, extracted; bias_core and sensor_bias schematic): wake-up at every corner; comparator delay 13.2, 16.7 and 11.2 ns at 0.83 V/us.
+   * - L1
+     - Every corner, 1 kOhm at 0.5 V. The drive limit holds about 110 uA, so the period reads 3 to 3.5 times the line.
+     - high
+     - None kept. Three attempts reached -10.6 to +17.2% (delay law).
+     - ``range_full_bias``, ``convert_1k``. Unmet, pending.

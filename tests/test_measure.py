@@ -252,3 +252,58 @@ def test_main_fails_on_missing_waveform(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "wake", "5e-6"]) == 1
     assert measure.main(["measure.py", "nonsense"]) == 2
+
+
+RANGE_FULL_BIAS = {"r1k_500mv": 0.21e-6, "r100k": 20e-6, "r1m": 200e-6}
+
+
+def write_range_full_bias(folder, periods=RANGE_FULL_BIAS):
+    for name, period in periods.items():
+        count = int(60e-6 / period) + 4 if period < 35e-6 else 3
+        time, value, _ = square_wave([period] * count, step=period / 200, start=36e-6 if count == 3 else 0.0)
+        write_wave(folder / f"{name}.txt", [time, value])
+
+
+def test_post_range_full_bias_reads_1k_against_the_line(tmp_path, capsys):
+    # the line through 20 us at 100 kOhm and 200 us at 1 MOhm gives 0.2 us at 1 kOhm
+    write_range_full_bias(tmp_path)
+    measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
+    printed = capsys.readouterr().out
+    assert "period_r1k_500mv_us = 0.210000" in printed
+    assert "error_1k_pct = 5.0000" in printed
+
+
+def test_post_range_full_bias_in_both_orders_of_the_line(tmp_path, capsys):
+    # a line with an offset: 25 us and 205 us put 1 kOhm at 5.2 us
+    periods = {"r1k_500mv": 2.6e-6, "r100k": 25e-6, "r1m": 205e-6}
+    write_range_full_bias(tmp_path, periods)
+    measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
+    assert "error_1k_pct = 50.0000" in capsys.readouterr().out
+    swapped = {"r1k_500mv": 2.6e-6, "r100k": 205e-6, "r1m": 25e-6}
+    write_range_full_bias(tmp_path, swapped)
+    measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
+    assert "error_1k_pct = 50.0000" not in capsys.readouterr().out
+
+
+def test_post_range_full_bias_fails_on_a_missing_run(tmp_path):
+    write_range_full_bias(tmp_path)
+    (tmp_path / "r1m.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
+
+
+def test_post_range_full_bias_times_falling_edges(tmp_path, capsys):
+    # rising edges alternate between 40% and 60% of the period after each fall,
+    # so only the falling edges are evenly spaced
+    write_range_full_bias(tmp_path)
+    period, edge = 0.21e-6, 2e-9
+    falls = period * np.arange(1, 250)
+    corners_t, corners_v = [0.0], [1.8]
+    for index, fall in enumerate(falls):
+        rise = fall + period * (0.4 if index % 2 else 0.6)
+        corners_t += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
+        corners_v += [1.8, 0.0, 0.0, 1.8]
+    time = np.arange(0.0, falls[-1], 1e-9)
+    write_wave(tmp_path / "r1k_500mv.txt", [time, np.interp(time, corners_t, corners_v)])
+    measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
+    assert "error_1k_pct = 5.0000" in capsys.readouterr().out

@@ -199,6 +199,13 @@ def post_range(folder, vdd, start):
         print(f"error_pct = {abs(error):.4f}")
 
 
+def post_range_full_bias(folder, vdd, start):
+    names = ["r1k_500mv", "r100k", "r1m"]
+    low, mid, high = settled_periods(folder, vdd, start, names)
+    error, = range_errors((100e3, mid), (1e6, high), [(1e3, low)])
+    print(f"error_1k_pct = {abs(error):.4f}")
+
+
 def post_core(folder, vdd, start):
     names = ["50e-6", "5e-6", "500e-9", "50e-9"]
     inverse, periods = [], []
@@ -228,6 +235,7 @@ COMMANDS = {
     "linearity": lambda folder, vdd, args: post_linearity(folder, vdd, float(args[0])),
     "drift": lambda folder, vdd, args: post_drift(folder, vdd, float(args[0])),
     "range": lambda folder, vdd, args: post_range(folder, vdd, float(args[0])),
+    "range_full_bias": lambda folder, vdd, args: post_range_full_bias(folder, vdd, float(args[0])),
     "spread": lambda folder, vdd, args: post_spread(folder, vdd, float(args[0])),
     "core": lambda folder, vdd, args: post_core(folder, vdd, float(args[0])),
 }

@@ -61,6 +61,8 @@ The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a cl
 | Conversion at 100 kOhm (counts) | at most 2 | 0.0158 | 0.262 | 0.563 |
 | Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.102 | 0.0134 | 0.0339 |
 | Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.728 | 1.03 | 0.576 |
+| 1 kOhm at 0.5 V against the same line (%), unmet | at most 5 | 242 | 253 | 203 |
+| Conversion at 1 kOhm and 0.5 V (counts), unmet at ff_hot | at most 2 | 0.292 | 0.304 | FAULT |
 | Sensor loop phase margin (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
 | MG and NX loop phase margins (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
 | Sensor loop margin at 33 MOhm and 50 mV (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
@@ -75,6 +77,8 @@ The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a cl
 | DONE and FAULT after PD inside the counted periods | both set | set | set | set |
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
+
+1 kOhm at 0.5 V of bias, 500 uA, is not converted, although the sensor range and the bias range allow it together. The pass-gate drive limit that holds a shorted sensor near 110 uA holds this sensor there too, so the period reads 242, 253 and 203% over the line through 100 kOhm and 1 MOhm at tt, ss_cold and ff_hot. At tt and ss_cold a conversion ends with DONE, FAULT low and a COUNT that reads like about 4.4 kOhm, and at ff_hot it ends with FAULT. Three attempts that let 500 uA through left the period 10.6 to 17.2% off the line at best, mostly through the comparators' delay law (design notes, 1 kOhm at 0.5 V of bias), so keep VBIAS / R at 50 uA or less and read 1 kOhm at 50 mV, which the range row holds. These two rows come from single `signoff sim` runs of `range_full_bias` and `convert_1k` on this design, drawn core extracted.
 
 The jitter row is a stretch goal and gates nothing; on the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there, while the schematic core meets it at every corner (0.0387, 0.0371 and 0.0415%; design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0831, 0.0748 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 24.4 minutes on 8 cores, within the 30 minutes that CI aims at: the two configurations run at once, the macro's in 23.7 minutes (about 182 CPU minutes of benches) and the drawn core's within it. With osc_core as its schematic instead (`signoff sim --schematic` of every analog bench on commit 63513bc, which has the circuit and benches of a11a0aa), every row is met as well; wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.111 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.128, 0.138 and 0.167% extracted. The design notes (Schematic beside extracted) have every row side by side. Rows that are missed stand in `signoff/pending` with their reasons.
 

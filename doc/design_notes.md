@@ -120,6 +120,27 @@ Each block's shortest bench was run once, outside CI, on the schematic at the cr
 
 One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). That crossing is now the row `sense_accuracy_low_supply`, which CI runs. The third attempt to mend it, a narrower M13, is kept, and the headroom and stability runs of the crossings were repeated on that design with osc_core extracted (the figures in parentheses are from before it, on the schematic).
 
+## 1 kOhm at 0.5 V of bias (unmet)
+
+The specification's sensor range (1 kOhm to 33 MOhm) and bias range (50 mV to 0.5 V) allow 1 kOhm at 0.5 V together, 500 uA of sensor current, and the macro does not convert it. The row `range_1k_full_bias` holds the settled period there to 5% of the line through the 100 kOhm and 1 MOhm periods at 0.5 V, as the range row holds its ends, and `conversion_1k_full_bias` holds a conversion there through the control. Both stand on the pending list. The figures below are from single `signoff sim` runs of `range_full_bias` and `convert_1k` on the drawn core, with bias_core and sensor_bias on the schematic:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settled period (us) | 1.0985 | 1.2921 | 0.8669 |
+| Line at 1 kOhm (us) | 0.321 | 0.366 | 0.286 |
+| Error (%) | +242 | +253 | +203 |
+| Conversion | DONE, FAULT low, COUNT within 0.29 counts of its periods | DONE, FAULT low, within 0.30 counts | FAULT, 13.9 cycles a period |
+
+The cause is the pass-gate drive limit, which holds a shorted sensor near 110 uA (row `shorted_sensor_current`, at most 150 uA) and holds this sensor there too: SENSE sits at 0.110 V at tt, so the mirrors copy about a fifth of VBIAS / R. At tt and ss_cold the period lies above the control's 16-cycle floor, and COUNT reads like a sensor of about 4.4 kOhm.
+
+Three attempts were made on scratch copies of the netlist that signoff extracts, each a run of the whole macro at 1 kOhm and 0.5 V at the three corners, timed 20 to 45 us after release. None is kept.
+
+- Attempt 1: the drive-limit replica M16 at W = 0.42 um and L = 2 um, so that the limit is 381 times the capped pull-up instead of 50 times. At ff_hot SENSE then holds 0.4995 V and the period reads 0.2504 us, 12.4% under the line. At tt the gate drive reaches 1.33 V and SENSE only 0.426 V, and the period reads 0.3232 us, 0.7% over the line because the low bias cancels the short period below. At ss_cold SENSE reads 0.363 V and the period 0.479 us (+30.8%).
+- Attempt 2: attempt 1 with a pass device four times as wide (W = 160 um, nf = 16) and the replica at W = 0.42 um, L = 0.5 um (the same 381 ratio), so that the gate drive suffices at 500 uA. SENSE then lies within 0.3 mV of 0.5 V at every corner, and the periods read 0.2867 us at tt (-10.6%), 0.4290 us at ss_cold (+17.2%) and 0.2503 us at ff_hot (-12.4%). At ss_cold MG sits at 18 mV, so the mirror input and its cascode run out of headroom and the charge copy weakens near the top of the ramp. The shorted sensor then draws 722 uA at tt and 725 uA at ff_hot against the 150 uA of the shorted-sensor row.
+- Attempt 3: attempt 2 with the NMOS cascode diode M25 five times as wide (W = 2 um), because at 500 uA its 25 uA lifted VCN to 1.35 V and pushed the sink's internal node above CAP's lowest level. VCN fell to 0.92 V at tt, but the periods barely moved: 0.2839 us at tt (-11.5%), 0.4305 us at ss_cold (+17.6%) and 0.2477 us at ff_hot (-13.3%).
+
+The best figures are those of attempt 2, -10.6%, +17.2% and -12.4%. What keeps the row out of reach at tt and ff_hot is the comparators' delay law, not the bias. The line through 100 kOhm and 1 MOhm carries the delays of those slow ramps, and its intercept is 94 ns at tt, 29% of its value at 1 kOhm. At 7.2 V/us the comparators and latch add much less: CAP overshoots VTH_HI by about 60 mV and undershoots VTH_LO by about 105 mV. The drawn core alone, fed an ideal 500 uA from DRAIN at tt, runs at 0.2840 us against 0.3232 us on the line through its own 5 uA and 500 nA periods, 12.1% under it, so no sensor loop can bring the period within 5%. That would take a delay nearly constant from 7 V/us down to 8 mV/us, or about a fifth of today's delay at the slow ramps, which the comparators' current budget cannot buy, or a second current range (a copy ratio of 100 above 50 uA), which would be a new feature. At ss_cold the mirror input also runs out of headroom. The conversion row would need the control to accept about 4.6 clock cycles a period at ff_hot, which leaves no period floor under which a shorted sensor is flagged.
+
 ## Layout of the oscillator core
 
 ![osc_core layout](osc_core_layout.png)
