@@ -307,3 +307,41 @@ def test_post_range_full_bias_times_falling_edges(tmp_path, capsys):
     write_wave(tmp_path / "r1k_500mv.txt", [time, np.interp(time, corners_t, corners_v)])
     measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
     assert "error_1k_pct = 5.0000" in capsys.readouterr().out
+
+
+def write_range_low_bias(folder, low_period):
+    write_range_full_bias(folder, {"r100k": 20e-6, "r1m": 200e-6})
+    time, value, _ = square_wave([low_period] * 3, step=low_period / 2000, start=40e-3)
+    write_wave(folder / "r33m_50mv.txt", [time, value])
+
+
+def test_post_range_low_bias_reads_33m_as_330m(tmp_path, capsys):
+    # the line through 20 us at 100 kOhm and 200 us at 1 MOhm gives 66 ms at 330 MOhm
+    write_range_low_bias(tmp_path, 66e-3 * 0.84)
+    measure.post_range_low_bias(tmp_path, 1.8, 35e-6)
+    printed = capsys.readouterr().out
+    assert "period_r33m_50mv_us = 55440.000000" in printed
+    assert "error_33m_pct = 16.0000" in printed
+
+
+def test_post_range_low_bias_fails_on_a_missing_run(tmp_path):
+    write_range_low_bias(tmp_path, 66e-3)
+    (tmp_path / "r100k.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.post_range_low_bias(tmp_path, 1.8, 35e-6)
+
+
+def test_post_range_low_bias_times_falling_edges(tmp_path, capsys):
+    # rising edges alternate between 40% and 60% of the period after each fall
+    write_range_low_bias(tmp_path, 66e-3)
+    period, edge = 66e-3 * 0.84, 2e-9
+    falls = 40e-3 + period * np.arange(5)
+    corners_t, corners_v = [0.0], [1.8]
+    for index, fall in enumerate(falls):
+        rise = fall + period * (0.4 if index % 2 else 0.6)
+        corners_t += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
+        corners_v += [1.8, 0.0, 0.0, 1.8]
+    time = np.sort(np.concatenate([np.linspace(0.0, falls[-1], 20000), corners_t[1:]]))
+    write_wave(tmp_path / "r33m_50mv.txt", [time, np.interp(time, corners_t, corners_v)])
+    measure.post_range_low_bias(tmp_path, 1.8, 35e-6)
+    assert "error_33m_pct = 16.0000" in capsys.readouterr().out

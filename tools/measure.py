@@ -206,6 +206,14 @@ def post_range_full_bias(folder, vdd, start):
     print(f"error_1k_pct = {abs(error):.4f}")
 
 
+def post_range_low_bias(folder, vdd, start):
+    names = ["r33m_50mv", "r100k", "r1m"]
+    low, mid, high = settled_periods(folder, vdd, start, names)
+    # 33 MOhm at 50 mV carries the current of 330 MOhm at 0.5 V
+    error, = range_errors((100e3, mid), (1e6, high), [(330e6, low)])
+    print(f"error_33m_pct = {abs(error):.4f}")
+
+
 def post_core(folder, vdd, start):
     names = ["50e-6", "5e-6", "500e-9", "50e-9"]
     inverse, periods = [], []
@@ -236,6 +244,7 @@ COMMANDS = {
     "drift": lambda folder, vdd, args: post_drift(folder, vdd, float(args[0])),
     "range": lambda folder, vdd, args: post_range(folder, vdd, float(args[0])),
     "range_full_bias": lambda folder, vdd, args: post_range_full_bias(folder, vdd, float(args[0])),
+    "range_low_bias": lambda folder, vdd, args: post_range_low_bias(folder, vdd, float(args[0])),
     "spread": lambda folder, vdd, args: post_spread(folder, vdd, float(args[0])),
     "core": lambda folder, vdd, args: post_core(folder, vdd, float(args[0])),
 }
