@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. A review of the first cut added R11 to R13 for the changed mirror and sink, and the findings F1 to F5 from the first cut's sign-off run. M1 to M5 are faults of the changed plan that came up while it was built, and L1 a use that the specification's ranges allow and the circuit does not serve; the design notes give their analysis, and the circuit takes the fix in the third column. The last column names the test or run that covers each finding and what it shows now.
+The plan was read against the specification by reviewers who had no part in it. Each finding below came with a failing case worked by hand, and the plan was changed before design work began. A second reading added the cases C1 to C3 for the conversion control. A review of the first cut added R11 to R13 for the changed mirror and sink, and the findings F1 to F5 from the first cut's sign-off run. M1 to M5 are faults of the changed plan that came up while it was built, and L1 a use that the specification's ranges allow and the circuit does not serve; R14 to R18 came from a review of the first drawn core; the design notes give their analysis, and the circuit takes the fix in the third column. The last column names the test or run that covers each finding and what it shows now.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - None kept. Three attempts reached -10.6 to +17.2% (delay law).
      - ``range_full_bias``, ``convert_1k``. Unmet, pending.
+   * - R14
+     - tt, extracted. 0.54 fF from HI into NBIAS and PBIAS closes a loop through comparator_hi's tail, and each OSC edge kicks NBIAS by about 20 mV.
+     - high
+     - Switching lines kept apart from bias, reference and high-impedance lines, with a quiet line between the ends of each mirror loop.
+     - The layout script writes the channel's first and last lines by hand and sorts the rest by name. The bench of the bias and CAP steps at an OSC edge is not built (pending).
+   * - R15
+     - ff_hot, 33 MOhm at 50 mV, extracted. NX sits on VSSA, the diode cascode in triode, and the sink side leaks more: 16.2% short.
+     - high
+     - NMOS mirror at a quarter of the density, M17 on one shared drain.
+     - ``range_low_bias`` (row ``range_33m_low_bias``) at every corner; held-CAP operating points (design notes).
+   * - R16
+     - tt and ss_cold, SENSE shorted. The drive limit holds 104 to 112 uA, the period stays above 16 cycles, and DONE comes with FAULT low.
+     - high
+     - An over-range flag from sensor_bias, not built. The plan flags 1 kOhm at 0.5 V, which L1 asks to convert.
+     - Not built (pending). ``shorted`` holds the current only.
+   * - R17
+     - ff, 1.98 V, 85 C, 10 MOhm. In the dump state SINK sits above VTH_HI, and its charge enters CAP at the top trip.
+     - medium
+     - A dump node held near VTH_HI, not built.
+     - Not built (pending); ``linearity`` at ff_hot holds the effect within its row.
+   * - R18
+     - Any corner. The start-up bench loads bias_core with fixed capacitors, so decoupling added in the core would not show.
+     - medium
+     - Start-up seen with the core's real loads.
+     - ``wake`` and ``wake_ramp`` run the whole macro with the drawn core's loads; ``startup`` still uses fixed loads (pending).

@@ -765,7 +765,7 @@ set keepout [list 0 [expr {$bottom_y - 0.5}] $cap_x1 $top_y]
 lassign [rows xmirror 0 [expr {max($row_top, $cap_top) + 1.2}] {
     {M7 M11 M21 M35 M25 M36 M12 M13 M27 M28 M29 M30 M31N M34}
     {M9}
-    {d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d d M17 M15 M17 d M20 M19 M10}
+    {d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d d M17 M15 d M20 M19 M10}
     {d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d d M4 M5 M4 M23 M24 M8}
     {d M1 M1 M1 M1 M1 M3 M2 M1 M1 M1 M1 M1 d d M4 M6 M4 M26 M31P M32 M33}
 }] mirror_x0 - mirror_x1 mirror_y1

@@ -72,8 +72,8 @@ def inverter(sheet, x, y, name, a, z, wp, wn, l, why_p, why_n, vdd="VDDA", vss="
 
 LVT, NF, PF = "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NL = "nfet_01v8_lvt"
-PM = dict(w=400, l=5, cw=16, cl=1, fw=40, fbw=200, cdw=180, sw=0.42, sl=1)
-NM = dict(w=80, l=4, cw=20, cl=1)
+PM = dict(w=400, l=5, cw=16, cl=1, fw=40, cdw=180, sw=0.42, sl=1)
+NM = dict(w=40, l=8, cw=20, cl=1)
 CH = dict(tail_w=14, pair_w=16, pair_l=2, pair_nf=4, load_l=17, tail2_w=16, pair2_w=2, pair2_l=0.5,
           mirror_w=1.68, mirror_l=1, sink3_w=9.6, sink3_l=2)
 CL = dict(tail=6, pair_w=72, pair_l=2, pair_nf=8, load_l=45, tail2=4, pair2_w=6, pair2_l=1,
@@ -112,9 +112,8 @@ def sensor_mirror():
     # MG follower
     s.mos(1600, -300, "M9", NL, PM["fw"], 1, 2, "VDDA", "DRAIN_SENSE", "MG", "MG",
           "MG follower in its own p-well in deep n-well, because body effect at MG = 1.4 V would lift DRAIN into the input cascode at ff_hot")
-    s.mos(1600, 0, "M10", NF, PM["fbw"], 1, 10, "MG", "NX", "VSSA", "VSSA",
-          "follower bias, about the sensor current, so the MG pole tracks the input gm. "
-          "20 um fingers, because a 100 um finger would be out of latch-up tap reach and take a row of its own")
+    s.mos(1600, 0, "M10", NF, 50, 1, 5, "MG", "NX", "VSSA", "VSSA",
+          "follower bias, ten times the density of M16 for about the sensor current, so the MG pole tracks the input gm")
     s.mos(1600, 300, "M11", NF, 0.42, 4, 1, "MG", "NBIAS", "VSSA", "VSSA", "bias floor for the lowest currents")
     s.mos(2000, -300, "M12", NF, 4, 0.5, 1, "MG", "MG", "START_X", "VSSA",
           "start-up. At release MG shares its charge with DRAIN, which is parked at VSSA, and lands near its working point")
@@ -133,14 +132,14 @@ def sensor_mirror():
     # NMOS mirror, each side cascoded at VCN
     s.mos(0, 600, "M15", NF, NM["cw"], NM["cl"], 1, "NIN", "VCN", "DIODE_X", "VSSA", "diode-side cascode")
     s.mos(0, 800, "M16", NF, NM["w"], NM["l"], 4, "DIODE_X", "NX", "VSSA", "VSSA",
-          "NMOS diode, 320 um2 for about 0.6% against the sink at 1 MOhm")
+          "NMOS diode, 320 um2 for about 0.6% against the sink at 1 MOhm. W/L 5 puts NX about 55 mV up at 1.5 nA and ff_hot, where a denser diode sits at VGS = 0, NX loses its follower load and the diode cascode falls into triode")
     s.mos(400, 600, "M17", NF, 2 * NM["cw"], NM["cl"], 2, "SINK", "VCN", "SINK_X", "VSSA",
-          "sink cascode, steered into CAP or the dump in ramp_latch")
+          "sink cascode, steered into CAP or the dump in ramp_latch. Drawn as one two-finger unit around a shared drain, because at 1.5 nA and ff_hot a second drain diffusion on SINK leaked enough to shorten the period by about 4%")
     s.mos(400, 800, "M18", NF, 2 * NM["w"], NM["l"], 8, "SINK_X", "NX", "VSSA", "VSSA", "sink, twice M16, never switched")
     # NX follower
     s.mos(800, 600, "M19", NL, 40, 1, 2, "VDDA", "NIN_SENSE", "NX", "VSSA",
           "NX follower. NIN sits a VGS above NX, so the diode cascode keeps its headroom at ff_hot, where NX is near 0.11 V. lvt and wide, so NIN stays under the copy cascode at ss_cold and 50 uA")
-    s.mos(800, 900, "M20", NF, 40, 1, 2, "NX", "NX", "VSSA", "VSSA", "NX load, about twice the diode current, damps the NX loop")
+    s.mos(800, 900, "M20", NF, 10, 1, 1, "NX", "NX", "VSSA", "VSSA", "NX load at twice the density of M16, about twice the diode current, damps the NX loop")
     s.mos(1200, 900, "M21", NF, 0.42, 4, 1, "NX", "NBIAS", "VSSA", "VSSA", "bias floor of the NX follower")
     s.res(800, 1200, "R3", "res_high_po", 1, 20, "NIN_SENSE", "NIN_Z", "VSSA", "about 6 kOhm, zero of the NX loop")
     s.mos(1200, 1200, "M22", NF, 60, 10, 2, "VSSA", "NIN_Z", "VSSA", "VSSA", "5 pF MOS capacitor, dominant pole of the NX loop")

@@ -122,7 +122,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l49 lab=DRAIN_SENSE}
 C {lab_pin.sym} 1620 -270 0 1 {name=l50 lab=MG}
 C {lab_pin.sym} 1620 -300 0 1 {name=l51 lab=MG}
 T {MG follower in its own p-well in deep n-well, because body effect at MG = 1.4 V would lift DRAIN into the input cascode at ff_hot} 1670 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M10 W=200 L=1 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M10 W=50 L=1 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l52 lab=MG}
 C {lab_pin.sym} 1580 0 0 0 {name=l53 lab=NX}
 C {lab_pin.sym} 1620 30 0 1 {name=l54 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l55 lab=VSSA}
-T {follower bias, about the sensor current, so the MG pole tracks the input gm. 20 um fingers, because a 100 um finger would be out of latch-up tap reach and take a row of its own} 1670 -20 0 0 0.2 0.2 {}
+T {follower bias, ten times the density of M16 for about the sensor current, so the MG pole tracks the input gm} 1670 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M11 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,7 +226,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l96 lab=VCN}
 C {lab_pin.sym} 20 630 0 1 {name=l97 lab=DIODE_X}
 C {lab_pin.sym} 20 600 0 1 {name=l98 lab=VSSA}
 T {diode-side cascode} 70 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M16 W=80 L=4 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M16 W=40 L=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l99 lab=DIODE_X}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=NX}
 C {lab_pin.sym} 20 830 0 1 {name=l101 lab=VSSA}
 C {lab_pin.sym} 20 800 0 1 {name=l102 lab=VSSA}
-T {NMOS diode, 320 um2 for about 0.6% against the sink at 1 MOhm} 70 780 0 0 0.2 0.2 {}
+T {NMOS diode, 320 um2 for about 0.6% against the sink at 1 MOhm. W/L 5 puts NX about 55 mV up at 1.5 nA and ff_hot, where a denser diode sits at VGS = 0, NX loses its follower load and the diode cascode falls into triode} 70 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M17 W=40 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -243,8 +243,8 @@ C {lab_pin.sym} 420 570 0 1 {name=l103 lab=SINK}
 C {lab_pin.sym} 380 600 0 0 {name=l104 lab=VCN}
 C {lab_pin.sym} 420 630 0 1 {name=l105 lab=SINK_X}
 C {lab_pin.sym} 420 600 0 1 {name=l106 lab=VSSA}
-T {sink cascode, steered into CAP or the dump in ramp_latch} 470 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M18 W=160 L=4 nf=8 mult=1
+T {sink cascode, steered into CAP or the dump in ramp_latch. Drawn as one two-finger unit around a shared drain, because at 1.5 nA and ff_hot a second drain diffusion on SINK leaked enough to shorten the period by about 4%} 470 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M18 W=80 L=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 780 600 0 0 {name=l112 lab=NIN_SENSE}
 C {lab_pin.sym} 820 630 0 1 {name=l113 lab=NX}
 C {lab_pin.sym} 820 600 0 1 {name=l114 lab=VSSA}
 T {NX follower. NIN sits a VGS above NX, so the diode cascode keeps its headroom at ff_hot, where NX is near 0.11 V. lvt and wide, so NIN stays under the copy cascode at ss_cold and 50 uA} 870 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M20 W=40 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M20 W=10 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l115 lab=NX}
 C {lab_pin.sym} 780 900 0 0 {name=l116 lab=NX}
 C {lab_pin.sym} 820 930 0 1 {name=l117 lab=VSSA}
 C {lab_pin.sym} 820 900 0 1 {name=l118 lab=VSSA}
-T {NX load, about twice the diode current, damps the NX loop} 870 880 0 0 0.2 0.2 {}
+T {NX load at twice the density of M16, about twice the diode current, damps the NX loop} 870 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M21 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -101,6 +101,10 @@ The second cut replaces the lvt diode mirror and the source-switched sink. Every
 
 **Comparator delay of 24 ns on the drawn core.** The 0.83 V/us delay at ss_cold was 14.9 ns on the schematic. Doubling the second-stage tail and the output-stage sink of comparator_hi brought it to 14.5 ns there, but the drawn core read 24.0 ns at ss_cold, 17.9 ns at tt and 14.7 ns at ff_hot (`comparator_delay`, extracted), against the 20 ns row. A scratch deck of the extracted core at ss_cold timed each node's mid-swing after the threshold crossing: NB at 15.7 ns, N2 at 9.5 ns, N3 at 17.4 ns, HI at 19.1 ns and OSC at 24.0 ns, against 5.3, 11.3, 12.0 and 14.6 ns on the schematic. The preamplifier's outputs carry 11 fF of line each, HI 36 fF and OSC 56 fF. Three changes followed, each timed by the same deck: a preamplifier tail of about 12 uA with loads of half the length, which keeps the gain and halves the pole (with latch gates and the OSC driver of twice the width, 18.6 ns); then a second stage of twice the current with its mirror and the output-stage copy twice as wide, and an output inverter of twice the width (16.7 ns).
 
+**33 MOhm at 50 mV read 16% short at ff_hot.** At 1.5 nA of sensor current the copies carry 150 pA, and the row `range_33m_low_bias` (bench `range_low_bias`) read the period 16.2% under the range line at ff_hot on the drawn core, 1.35% at ss_cold. With CAP held at 0.75 V and the latch held in each state (operating points of the whole macro on the extracted core), the net discharge current was 1.37 times the charge current at ff_hot, 1.05 times on the schematic. The NMOS diode M16, at W/L 20, carried its 150 pA at a VGS of 1.3 mV, so NX sat on VSSA, the follower's load M20 and floor M21 had no drain voltage, the follower M19 carried a few nanoamperes and NIN sat only 63 mV up. The diode's cascode M15 then ran at 5.6 mV of VDS, and DIODE_X sat at 58 mV against 117 mV on SINK_X. In weak inversion at such drain voltages both the mirror and the junction leakage depend on VDS, so the sink's internal node lost 83 pA where the diode's lost 33 pA, and the sink devices carried 9% more than twice the diode. The drawn core added a second drain diffusion on SINK, because M17 was drawn as two single-finger units.
+
+The NMOS mirror now runs at a quarter of its density: M16 at W = 40 um and L = 8 um (the same 320 um2 of gate), M18 at twice that, and M20 and M10 at the densities that keep their currents (W/L 10 and 50). NX then sits about 50 mV up at 1.5 nA and ff_hot, NIN at 263 mV, and the two internal nodes at 118 and 121 mV. M17 is drawn as one two-finger unit around a shared drain. The held-CAP ratio at ff_hot fell to 1.016 on the drawn core (1.006 on the schematic), and `range_low_bias` reads 1.86% at tt and 3.70% at ff_hot on the drawn core. The ratio still grows from 1.005 with CAP at 0.4 V to 1.043 at 1.1 V, because the sink's cascode has little gain at 300 pA and 85 C, and SENSE sits 0.36 mV above its 50 mV there. At ss_cold and 50 uA NIN rises from 1.18 V to 1.26 V, which leaves the copy cascode M5 0.17 V. A tenth of the density put NX 95 mV up but left M5 only 0.10 V at ss_cold, so it was not taken. The margins of the MG and NX loops fell to 50.4 and 58.5 degrees at worst (ss_cold), from 53.9 and 61.3 degrees, and the mirror ratio's low end at ff_hot improved from 0.553% to 0.175% (`stability` and `mirror_ratio`, drawn core).
+
 ## Comparators, second cut
 
 **Offsets of 5.0 and 8.1 mV sigma.** The first cut's active loads could only grow in area by adding capacitance to the fast nodes, so matching and the delay law pulled against each other. Each comparator now has a preamplifier with a large input pair (32 um2 a side in comparator_hi, 144 um2 in comparator_lo) and poly-resistor loads, which match to a few tenths of a percent with little capacitance, ahead of a five-transistor second stage whose offset the preamplifier's gain of about 8 divides, and an output stage that copies the second stage's mirror diode. Power-down clamps hold every stage so that neither output pulses at release. The offsets are 1.35 mV sigma for comparator_hi and 1.20 mV for comparator_lo over 30 samples at tt (`comparator_offset`, schematic); the sign-off run holds them on the drawn core (README).
@@ -166,7 +170,7 @@ The floorplan keeps the matched mirror away from the latch:
 | middle | channel of metal3 lines, one set for the mirror and one for the right-hand column, joined by metal4 straps above the rows; the ports are labelled on these lines at the top edge |
 | right, bottom to top | ramp_latch, comparator_lo, comparator_hi, each inside a p+ guard ring on VSSA |
 
-M1, M2 and M3 form one common-centroid array of 1-finger units in two rows, `d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d` below and the same with M2 and M3 exchanged above, so both copies sit at the centre of the input. The cascodes M4, M5 and M6 follow in the same rows behind a second dummy. M16 and M18 form one row, `d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d`, with M15 and M17 beside them. The capacitor row is no taller than the MIM, so the MOS capacitors and R1 take only the space under and beside it, and the MIM's bottom plate on VSSA shields what lies under it from CAP. In the channel, SINK lies far from MG and a quiet line (NBIAS, PBIAS) lies between DRAIN and DRAIN_SENSE and between NIN and NIN_SENSE. These pairs are separate ports, joined one level up, and each is labelled on its own line.
+M1, M2 and M3 form one common-centroid array of 1-finger units in two rows, `d M1 M1 M1 M1 M1 M2 M3 M1 M1 M1 M1 M1 d` below and the same with M2 and M3 exchanged above, so both copies sit at the centre of the input. The cascodes M4, M5 and M6 follow in the same rows behind a second dummy. M16 and M18 form one row, `d M18 M18 M16 M18 M16 M18 M18 M16 M18 M16 M18 M18 d`, with M17 and M15 beside them. M17 is one two-finger unit around a shared drain, so that SINK carries one drain diffusion, as NIN does, and the sink's internal node carries twice the diffusion of the diode's. The capacitor row is no taller than the MIM, so the MOS capacitors and R1 take only the space under and beside it, and the MIM's bottom plate on VSSA shields what lies under it from CAP. In the channel, SINK lies far from MG and a quiet line (NBIAS, PBIAS) lies between DRAIN and DRAIN_SENSE and between NIN and NIN_SENSE. These pairs are separate ports, joined one level up, and each is labelled on its own line.
 
 The comparator input pairs are ABBA arrays with a dummy at each end (`d M2 M3 M3 M2 M2 M3 M3 M2 d` in comparator_lo). Their poly loads stand in one row of single segments, interleaved in a common-centroid order between dummies (`d R2 R6 R8 R4 R3 R7 R5 R1 d` in comparator_hi), on a substrate tap. The second stage and the output stage sit in rows of their own just above the pair, so the fast nodes N2, NC and N3 stay on short tracks next to their devices. ramp_latch keeps its devices in one NMOS and one PMOS row; the arming devices start the rows and the steering pair M23 and M25 ends the NMOS row.
 
