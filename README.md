@@ -4,7 +4,7 @@ Aniro is a duty-cycled resistance-to-period converter macro on SKY130 for room-t
 
     T = 2 * GAMMA * C * (VTH_HI - VTH_LO) * R / VBIAS + t_delay(R)
 
-with GAMMA = 10, or about 0.197 ns per ohm at 0.5 V of bias. The conversion control, in SystemVerilog, counts a 16 MHz clock over 4 to 64 periods.
+with GAMMA = 10, where C is the whole capacitance on CAP: the MIM capacitor together with the comparators' inputs and the wiring, about 6.9 pF on the drawn core. At 0.5 V of bias the drawn core's period at 100 kOhm is 22.78 us at tt, 25.18 us at ss_cold and 20.51 us at ff_hot (`wake` bench), so set NPER, the count range and the 16-cycle floor from these figures rather than from 6 pF. The conversion control, in SystemVerilog, counts a 16 MHz clock over 4 to 64 periods.
 
 Wake-up is the main figure. In power-down the capacitor is clamped, the latch is held in its charging state with OSC low, the bias core is off with its start-up disarmed, and the pass gate and the mirror gate line are parked. At release the bias and the sensor loop settle during the first ramp, so the first toggle already starts a settled period.
 
@@ -30,7 +30,7 @@ Wake-up is the main figure. In power-down the capacitor is clamped, the latch is
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 V to 1.98 V |
 | VDDD, VSSD | supply | conversion control, the same rail as VDDA on its own pins |
-| SENSE | inout | sensor terminal, with the sensor's other end on VSSA |
+| SENSE | inout | sensor terminal, with the sensor's other end on VSSA; at most 5 pF of pad, wiring and sensor capacitance |
 | VBIAS | input | sensor bias reference, 50 mV to 0.5 V, gate load only |
 | VTH_HI, VTH_LO | input | comparator thresholds, 1.16 V and 0.339 V, gate load only |
 | PD | input | power-down, active high, VDDA level |
@@ -61,11 +61,12 @@ The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a cl
 | Conversion at 100 kOhm (counts) | at most 2 | 0.0158 | 0.262 | 0.563 |
 | Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.102 | 0.0134 | 0.0339 |
 | Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.728 | 1.03 | 0.576 |
+| 33 MOhm at 50 mV against the same line (%) | at most 5 | 1.86 | 1.28 | 3.70 |
 | 1 kOhm at 0.5 V against the same line (%), unmet | at most 5 | 242 | 253 | 203 |
 | Conversion at 1 kOhm and 0.5 V (counts), unmet at ff_hot | at most 2 | 0.292 | 0.304 | FAULT |
-| Sensor loop phase margin (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
-| MG and NX loop phase margins (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
-| Sensor loop margin at 33 MOhm and 50 mV (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
+| Sensor loop phase margin, 5 pF on SENSE (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
+| MG and NX loop phase margins, 5 pF on SENSE (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
+| Sensor loop margin at 33 MOhm and 50 mV, 5 pF on SENSE (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
 | Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 |
 | SENSE error over the operating range (mV) | at most 1 | 0.191 | 0.179 | 0.367 |
 | SENSE error at ff, 1.62 V, 85 C (mV) | at most 1 | | | 0.746 |
