@@ -12,7 +12,7 @@ save v(osc)
 * 1 kOhm at 0.5 V, 500 uA of sensor current
 * Longest step 4 ns, a 75th of the line's period there (0.33 us at tt), ample for a 5% row
 alter rsensor = 1000
-tran 4n 50u
+tran 4n 42u
 wrdata r1k_500mv.txt v(osc)
 destroy all
 

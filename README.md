@@ -4,7 +4,7 @@ Aniro is a duty-cycled resistance-to-period converter macro on SKY130 for room-t
 
     T = 2 * GAMMA * C * (VTH_HI - VTH_LO) * R / VBIAS + t_delay(R)
 
-with GAMMA = 10, where C is the whole capacitance on CAP: the MIM capacitor together with the comparators' inputs and the wiring, about 6.9 pF on the drawn core. At 0.5 V of bias the drawn core's period at 100 kOhm is 22.78 us at tt, 25.18 us at ss_cold and 20.51 us at ff_hot (`wake` bench), so set NPER, the count range and the 16-cycle floor from these figures rather than from 6 pF. The conversion control, in SystemVerilog, counts a 16 MHz clock over 4 to 64 periods.
+with GAMMA = 10, where C is the whole capacitance on CAP: the MIM capacitor together with the comparators' inputs and the wiring, about 6.9 pF on the drawn core. At 0.5 V of bias the drawn core's period at 100 kOhm is 22.78 us at tt, 25.18 us at ss_cold and 20.51 us at ff_hot (`wake` bench), and the slope of its best-fit line is 0.227, 0.251 and 0.204 ns per ohm (`linearity` bench, CI run of commit 3c47c29, drawn core extracted), so set NPER, the count range and the 16-cycle floor from these figures rather than from 6 pF. The conversion control, in SystemVerilog, counts a 16 MHz clock over 4 to 64 periods.
 
 Wake-up is the main figure. In power-down the capacitor is clamped, the latch is held in its charging state with OSC low, the bias core is off with its start-up disarmed, and the pass gate and the mirror gate line are parked. At release the bias and the sensor loop settle during the first ramp, so the first toggle already starts a settled period.
 
@@ -46,42 +46,42 @@ After PD is released, the conversion control ignores OSC for 800 clock cycles (5
 
 ## Results
 
-The figures below come from the CI run of commit a11a0aa (`bash .ci/run` on a clean clone with an empty HOME). The macro's configuration ended SIGNOFF OPEN, with model_agreement as its only failed row, which stands on the pending list because the model is not built yet. osc_core is simulated drawn and extracted (capacitance only) in every macro row. bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". A blank cell is a corner at which the row does not apply.
+The figures below come from the CI run of commit 3c47c29 (`bash .ci/run` on a clean clone with an empty HOME). The macro's configuration ended SIGNOFF OPEN: its failed rows are model_agreement, because the model is not built yet, and the two rows of 1 kOhm at 0.5 V of bias, and all three stand on the pending list. osc_core is simulated drawn and extracted (capacitance only) in every macro row. bias_core and sensor_bias are schematics with estimated wire loads, so signoff labels each macro row "on the schematic". A blank cell is a corner at which the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Wake-up at 100 kOhm (us) | at most 50 | 12.2 | 16.2 | 8.42 |
-| Start-up after a supply ramp (us) | at most 50 | 2.69 | 24.7 | 7.00 |
-| Power-down current (nA) | at most 100 | | | 3.35 |
-| Active current (uA) | at most 70 | 48.3 | | |
-| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.128 | 0.138 | 0.167 |
-| Drift at 1 MOhm (ppm/C) | at most 200 | 14.6 | | |
-| Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0108 | | |
-| Jitter at 1 MOhm, stretch (%) | at most 0.05 | 0.0764 | 0.0398 | 0.0787 |
-| Conversion at 100 kOhm (counts) | at most 2 | 0.0158 | 0.262 | 0.563 |
-| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.102 | 0.0134 | 0.0339 |
-| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.728 | 1.03 | 0.576 |
+| Wake-up at 100 kOhm (us) | at most 50 | 12.2 | 16.3 | 8.50 |
+| Start-up after a supply ramp (us) | at most 50 | 2.80 | 0.0178 | 7.22 |
+| Power-down current (nA) | at most 100 | | | 2.83 |
+| Active current (uA) | at most 70 | 47.6 | | |
+| Linearity, 10 kOhm to 10 MOhm (%) | at most 1 | 0.138 | 0.144 | 0.161 |
+| Drift at 1 MOhm (ppm/C) | at most 200 | 14.9 | | |
+| Mismatch spread at 1 MOhm, sigma/mean of 30 samples | at most 0.0167 | 0.0102 | | |
+| Jitter at 1 MOhm, stretch (%) | at most 0.05 | 0.0775 | 0.0391 | 0.0780 |
+| Conversion at 100 kOhm (counts) | at most 2 | 0.365 | 0.196 | 0.144 |
+| Conversion at 10 kOhm against the settled period (counts) | at most 2 | 0.120 | 0.0438 | 0.0192 |
+| Range ends, 1 kOhm at 50 mV and 33 MOhm (%) | at most 5 | 0.855 | 1.12 | 0.306 |
 | 33 MOhm at 50 mV against the same line (%) | at most 5 | 1.86 | 1.28 | 3.70 |
-| 1 kOhm at 0.5 V against the same line (%), unmet | at most 5 | 242 | 253 | 203 |
-| Conversion at 1 kOhm and 0.5 V (counts), unmet at ff_hot | at most 2 | 0.292 | 0.304 | FAULT |
+| 1 kOhm at 0.5 V against the same line (%), unmet | at most 5 | 239 | 252 | 202 |
+| Conversion at 1 kOhm and 0.5 V (counts), unmet at ff_hot | at most 2 | 0.357 | 0.040 | FAULT |
 | Sensor loop phase margin, 5 pF on SENSE (deg) | at least 45 | 64.9 | 70.4 | 59.3 |
-| MG and NX loop phase margins, 5 pF on SENSE (deg) | at least 45 | 54.7, 61.5 | 53.9, 61.3 | 54.3, 61.3 |
+| MG and NX loop phase margins, 5 pF on SENSE (deg) | at least 45 | 52.1, 59.5 | 50.4, 58.5 | 52.8, 60.1 |
 | Sensor loop margin at 33 MOhm and 50 mV, 5 pF on SENSE (deg) | at least 45 | 62.2 | 68.6 | 55.7 |
 | Bias start-up settling (us) | 0 to 10 | 5.13 | 5.13 | 5.02 |
 | SENSE error over the operating range (mV) | at most 1 | 0.191 | 0.179 | 0.367 |
 | SENSE error at ff, 1.62 V, 85 C (mV) | at most 1 | | | 0.746 |
-| Pass-device VDS and OTA tail VSD (V) | at least 0.1 and 0.15 | 0.645, 0.566 | 0.431, 0.297 | 0.874, 0.847 |
+| Pass-device VDS and OTA tail VSD (V) | at least 0.1 and 0.15 | 0.639, 0.566 | 0.424, 0.297 | 0.868, 0.847 |
 | Shorted-sensor current (uA) | at most 150 | 112 | 105 | 128 |
-| Mirror ratio spread and low end (%) | at most 0.2 and 1 | 0.0615, 0.144 | 0.0406, 0.0946 | 0.181, 0.553 |
-| Comparator offsets hi, lo and SENSE offset, sigma of 30 samples (mV) | at most 2, 2, 1.5 | 1.42, 1.82, 1.23 | | |
-| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | at most 20 and 650 | 13.2, 316 | 16.7, 399 | 11.2, 345 |
+| Mirror ratio spread and low end (%) | at most 0.2 and 1 | 0.0521, 0.143 | 0.0343, 0.0896 | 0.0678, 0.175 |
+| Comparator offsets hi, lo and SENSE offset, sigma of 30 samples (mV) | at most 2, 2, 1.5 | 1.11, 1.85, 1.23 | | |
+| Comparator and latch delay at 0.83 V/us and 0.83 mV/us (ns) | at most 20 and 650 | 13.2, 316 | 16.7, 400 | 11.2, 345 |
 | DONE and FAULT after PD inside the counted periods | both set | set | set | set |
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | | |
 | Slack at the slow and fast Liberty corners (ns) | at least 0 | 0.815, 0.191 | | |
 
-1 kOhm at 0.5 V of bias, 500 uA, is not converted, although the sensor range and the bias range allow it together. The pass-gate drive limit that holds a shorted sensor near 110 uA holds this sensor there too, so the period reads 242, 253 and 203% over the line through 100 kOhm and 1 MOhm at tt, ss_cold and ff_hot. At tt and ss_cold a conversion ends with DONE, FAULT low and a COUNT that reads like about 4.4 kOhm, and at ff_hot it ends with FAULT. Three attempts that let 500 uA through left the period 10.6 to 17.2% off the line at best, mostly through the comparators' delay law (design notes, 1 kOhm at 0.5 V of bias), so keep VBIAS / R at 50 uA or less and read 1 kOhm at 50 mV, which the range row holds. These two rows come from single `signoff sim` runs of `range_full_bias` and `convert_1k` on this design, drawn core extracted.
+1 kOhm at 0.5 V of bias, 500 uA, is not converted, although the sensor range and the bias range allow it together. The pass-gate drive limit that holds a shorted sensor near 110 uA holds this sensor there too, so the period reads 239, 252 and 202% over the line through 100 kOhm and 1 MOhm at tt, ss_cold and ff_hot. At tt and ss_cold a conversion ends with DONE, FAULT low and a COUNT that reads like about 4.4 kOhm, and at ff_hot it ends with FAULT. Three attempts that let 500 uA through left the period 10.6 to 17.2% off the line at best, mostly through the comparators' delay law (design notes, 1 kOhm at 0.5 V of bias), so keep VBIAS / R at 50 uA or less and read 1 kOhm at 50 mV, which the range row holds.
 
-The jitter row is a stretch goal and gates nothing; on the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there, while the schematic core meets it at every corner (0.0387, 0.0371 and 0.0415%; design notes, Jitter estimate). At ss_cold the supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, a period later (design notes). The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0831, 0.0748 and 0.127% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 70,294 um2. The whole CI run took 24.4 minutes on 8 cores, within the 30 minutes that CI aims at: the two configurations run at once, the macro's in 23.7 minutes (about 182 CPU minutes of benches) and the drawn core's within it. With osc_core as its schematic instead (`signoff sim --schematic` of every analog bench on commit 63513bc, which has the circuit and benches of a11a0aa), every row is met as well; wake-up reads 11.3, 15.3 and 7.58 us and linearity 0.115, 0.111 and 0.166% at tt, ss_cold and ff_hot, against 12.2, 16.2 and 8.42 us and 0.128, 0.138 and 0.167% extracted. The design notes (Schematic beside extracted) have every row side by side. Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing. On the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there (design notes, Jitter estimate). The supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, so it can move by up to a period with the phase of the oscillation there. The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0930, 0.0819 and 0.101% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 79,835 um2. The two configurations run at once. The whole CI run took 59 minutes on 8 cores, about 393 CPU minutes, against the 30 minutes that CI aims at. The benches of the 1 kOhm and 33 MOhm rows at the other bias took about 94 of those CPU minutes, and the other benches about 299 against 182 in the CI run of commit a11a0aa. The shorted-sensor bench of a11a0aa's design, rerun beside this design's on the same machine, took as long (11.8 and 11.2 minutes at tt), so that difference lies with the machine rather than the circuit. The design notes (Schematic beside extracted) compare every row on the schematic and the drawn core for the design before the NMOS mirror was made less dense. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

@@ -111,22 +111,25 @@ The NMOS mirror now runs at a quarter of its density: M16 at W = 40 um and L = 8
 
 ## Crossings of the specification's ranges
 
-Each block's shortest bench was run once, outside CI, on the schematic at the crossings that the specification's ranges allow, with `signoff sim` on a scratch configuration that adds these corners. The slow and cold crossing (ss, 1.62 V, -20 C) is the ss_cold corner itself, whose figures are in the README. The figures below are from the design of this commit.
+Each block's shortest bench was run once, outside CI, on the schematic at the crossings that the specification's ranges allow, with `signoff sim` on a scratch configuration that adds these corners. The slow and cold crossing (ss, 1.62 V, -20 C) is the ss_cold corner itself, whose figures are in the README. The startup, headroom and comparator_delay figures below are from the design before the NMOS mirror was made less dense, whose bias core, sensor loop and comparators are those of this design. The stability, mirror_ratio and range_low_bias figures are from this design (commit 54584a7), on the schematic unless marked drawn.
 
 | Block and bench | Figure | ff, 1.62 V, 85 C, res and cap low | ss, 1.62 V, -20 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
 |---|---|---|---|---|
 | bias_core, `startup` | settling after release and after the supply ramp (us) | 2.21 and 5.12 | 1.91 and 4.31 | 3.05 and 5.90 |
 | sensor_bias, `headroom` | largest SENSE error (mV) | 0.746 (1.198 before M13 was narrowed) | 0.189 (0.116) | 0.387 (0.558), and 0.907 at 1.62 V |
 | | smallest pass-device VDS and tail VSD (V) | 0.511 and 0.543 | 0.432 and 0.280 | 0.874 and 0.866 |
-| sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 62.5, 54.6, 61.4, 61.5 (59.5, 53.3, 61.5, 56.1) | 66.4, 51.1, 60.6, 60.9 (66.4, 51.2, 60.8, 60.9) | 64.2, 56.8, 61.5, 64.6 (64.0, 57.0, 61.7, 64.3) |
-| sensor_mirror, `mirror_ratio` | ratio spread and low-end error (%) | 0.149 and 0.428 | 0.037 and 0.091 | 0.158 and 0.462 |
+| sensor_bias and sensor_mirror, `stability` | smallest margin of the sensor loop, the MG loop, the NX loop, and 33 MOhm at 50 mV (deg) | 59.7, 51.9, 60.2, 56.3 | 66.5, 48.1, 58.2, 60.9 | 64.2, 55.5, 60.3, 64.3 |
+| sensor_mirror, `mirror_ratio` | ratio spread and low-end error (%) | 0.128 and 0.387 | 0.044 and 0.093 | 0.135 and 0.421 |
+| osc_core, `range_low_bias` | 33 MOhm at 50 mV against the range line (%) | 5.55, drawn 3.52 | 1.36, drawn 1.26 | 5.65, drawn 3.66 |
 | comparators and latch, `comparator_delay` | delay at 0.83 V/us and 0.83 mV/us (ns) | 8.98 and 446 | 10.4 and 544 | 9.27 and 274 |
 
-One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). That crossing is now the row `sense_accuracy_low_supply`, which CI runs. The third attempt to mend it, a narrower M13, is kept, and the headroom and stability runs of the crossings were repeated on that design with osc_core extracted (the figures in parentheses are from before it, on the schematic).
+One crossing missed a row, the SENSE error at ff, 1.62 V and 85 C (1.198 mV, see the second cut of sensor_bias). That crossing is now the row `sense_accuracy_low_supply`, which CI runs. The third attempt to mend it, a narrower M13, is kept.
+
+The schematic of osc_core misses the 5% of `range_33m_low_bias` at the two fast crossings, and at ff_hot itself (5.78%), where the drawn core, which the row holds, reads 3.52, 3.66 and 3.70%. On the schematic both halves of the period are short alike (29.51 and 29.53 ms at ff, 1.62 V and 85 C against 31.25 ms on the line), so the copies carry about 5% more than a tenth of the 1.5 nA input while the sink stays at twice the diode. Where that excess comes from, and why the drawn core has less of it, is not settled. The case is listed in the pending list.
 
 ## 1 kOhm at 0.5 V of bias (unmet)
 
-The specification's sensor range (1 kOhm to 33 MOhm) and bias range (50 mV to 0.5 V) allow 1 kOhm at 0.5 V together, 500 uA of sensor current, and the macro does not convert it. The row `range_1k_full_bias` holds the settled period there to 5% of the line through the 100 kOhm and 1 MOhm periods at 0.5 V, as the range row holds its ends, and `conversion_1k_full_bias` holds a conversion there through the control. Both stand on the pending list. The figures below are from single `signoff sim` runs of `range_full_bias` and `convert_1k` on the drawn core, with bias_core and sensor_bias on the schematic:
+The specification's sensor range (1 kOhm to 33 MOhm) and bias range (50 mV to 0.5 V) allow 1 kOhm at 0.5 V together, 500 uA of sensor current, and the macro does not convert it. The row `range_1k_full_bias` holds the settled period there to 5% of the line through the 100 kOhm and 1 MOhm periods at 0.5 V, as the range row holds its ends, and `conversion_1k_full_bias` holds a conversion there through the control. Both stand on the pending list. The figures below are from single `signoff sim` runs of `range_full_bias` and `convert_1k` on commit 03241ea, before the NMOS mirror was made less dense (see the mirror section), with the drawn core extracted and bias_core and sensor_bias on the schematic. The CI run of commit 3c47c29 reads 239, 252 and 202% on the present design:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -180,16 +183,16 @@ Two sizes follow the layout. R1 is five straight segments of 40 um in series, th
 
 ### Results
 
-Each figure below is from the extracted netlist that signoff writes for the macro benches (the `cells.spice` of `signoff sim signoff/aniro.toml linearity --corner ss_cold`), on the layout of this commit.
+Each figure below is from the extracted netlist of the layout of commit 54584a7 (`signoff extract signoff/osc_core.toml`), with the capacitors on each net summed, and from the CI run of commit 3c47c29, which has the same layout.
 
 | Figure | Value |
 |---|---|
-| DRC (KLayout deck and Magic's full rules) and LVS | clean, 121 devices and 13 ports (`signoff run signoff/osc_core.toml --only drawn`) |
-| Area | 70,294 um2 as signoff measures it; the script reports 231.5 x 301.7 um |
-| Wiring capacitance on CAP | 413 fF, of which about 260 fF lie between the MIM plates |
-| Wiring capacitance on MG | 335 fF |
-| Wiring capacitance on NX | 138 fF |
-| Wiring capacitance on DRAIN and DRAIN_SENSE | 88 fF and 79 fF |
+| DRC (KLayout deck and Magic's full rules) and LVS | clean, 121 devices and 13 ports |
+| Area | 79,835 um2 as signoff measures it; the script reports 263.1 x 301.7 um |
+| Wiring capacitance on CAP | 420 fF, of which about 260 fF lie between the MIM plates |
+| Wiring capacitance on MG | 343 fF |
+| Wiring capacitance on NX | 131 fF |
+| Wiring capacitance on DRAIN and DRAIN_SENSE | 103 fF and 91 fF |
 | Wiring capacitance on the preamplifier outputs NA and NB | 11 fF in comparator_hi, 24 fF in comparator_lo |
 | Wiring capacitance on the second-stage and output-stage nodes (N2, NC, N3) | 4 to 9 fF each |
 | Wiring capacitance on HI, LO and OSC | 37 fF, 28 fF and 56 fF |
@@ -241,7 +244,7 @@ The CI run of commit a11a0aa then took 24.4 minutes (1464 s) on 8 cores: 23.7 mi
 
 ## Schematic beside extracted
 
-`signoff sim signoff/aniro.toml` with every analog bench and `--schematic -j 8` on commit 63513bc (the circuit and benches of a11a0aa) ran osc_core as its schematic, with estimated wire loads, in 11.3 minutes (81 CPU minutes, against about 182 with the drawn core). Each cell gives the schematic figure, then the extracted one from the CI run of a11a0aa, at tt / ss_cold / ff_hot; a range is the least to the greatest value printed at that corner. Every row is met on both.
+This comparison is of the design before the NMOS mirror was made less dense. `signoff sim signoff/aniro.toml` with every analog bench and `--schematic -j 8` on commit 63513bc (the circuit and benches of a11a0aa) ran osc_core as its schematic, with estimated wire loads, in 11.3 minutes (81 CPU minutes, against about 182 with the drawn core). Each cell gives the schematic figure, then the extracted one from the CI run of a11a0aa, at tt / ss_cold / ff_hot; a range is the least to the greatest value printed at that corner. Every row is met on both.
 
 | Row | Schematic | Extracted |
 |---|---|---|
