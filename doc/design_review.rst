@@ -61,7 +61,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - CPU time. The 33 MOhm range point at ss_cold is about 20 ms of transient, and a time step capped near the comparator's scale takes millions of points.
      - medium
      - No whole-run step cap, and the longest run timed in the first cut.
-     - Timed ``range`` run at ss_cold, recorded in the design notes; wall-clock time of the whole sign-off run in the README. The 33 MOhm point at ss_cold took 10.3 s with steps of 1.6 us and about 40 s with the 0.4 us steps that it still needs. The CI run of commit a11a0aa took 24.4 minutes on 8 cores after the step bounds and run lengths were cut to what the figures need (design notes, Benches). The CI run of commit 3c47c29 took 59 minutes, above the 30 minutes that CI aims at, with the benches of the rows at the other bias (README).
+     - Timed ``range`` run at ss_cold, recorded in the design notes; wall-clock time of the whole sign-off run in the README. The 33 MOhm point at ss_cold took 10.3 s with steps of 1.6 us and about 40 s with the 0.4 us steps that it still needs. The CI run of commit a11a0aa took 24.4 minutes on 8 cores after the step bounds and run lengths were cut to what the figures need (design notes, Benches). The CI run of commit 257dcde took 43.9 minutes, above the 30 minutes that CI aims at, with the benches of the rows at the other bias (README).
    * - C1
      - 10 kOhm, NPER = 4. The first period ends about 1.4 us after release, so the control counts periods before the bias, loop and mirror have settled, and DONE rises with FAULT low.
      - high

@@ -81,7 +81,7 @@ The figures below come from the CI run of commit 3c47c29 (`bash .ci/run` on a cl
 
 1 kOhm at 0.5 V of bias, 500 uA, is not converted, although the sensor range and the bias range allow it together. The pass-gate drive limit that holds a shorted sensor near 110 uA holds this sensor there too, so the period reads 239, 252 and 202% over the line through 100 kOhm and 1 MOhm at tt, ss_cold and ff_hot. At tt and ss_cold a conversion ends with DONE, FAULT low and a COUNT that reads like about 4.4 kOhm, and at ff_hot it ends with FAULT. Three attempts that let 500 uA through left the period 10.6 to 17.2% off the line at best, mostly through the comparators' delay law (design notes, 1 kOhm at 0.5 V of bias), so keep VBIAS / R at 50 uA or less and read 1 kOhm at 50 mV, which the range row holds.
 
-The jitter row is a stretch goal and gates nothing. On the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there (design notes, Jitter estimate). The supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, so it can move by up to a period with the phase of the oscillation there. The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0930, 0.0819 and 0.101% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 79,835 um2. The two configurations run at once. The whole CI run took 59 minutes on 8 cores, about 393 CPU minutes, against the 30 minutes that CI aims at. The benches of the 1 kOhm and 33 MOhm rows at the other bias took about 94 of those CPU minutes, and the other benches about 299 against 182 in the CI run of commit a11a0aa. The shorted-sensor bench of a11a0aa's design, rerun beside this design's on the same machine, took as long (11.8 and 11.2 minutes at tt), so that difference lies with the machine rather than the circuit. The design notes (Schematic beside extracted) compare every row on the schematic and the drawn core for the design before the NMOS mirror was made less dense. Rows that are missed stand in `signoff/pending` with their reasons.
+The jitter row is a stretch goal and gates nothing. On the drawn core it is missed at tt and ff_hot, mostly through the input noise of comparator_hi, which may read pessimistic there (design notes, Jitter estimate). The supply-ramp start-up counts from the edge after the one that falls just before the end of the ramp, so it can move by up to a period with the phase of the oscillation there. The drawn core's own configuration (`signoff/osc_core.toml`) ran in the same CI run: DRC and LVS clean, extraction, the core linearity row (0.0930, 0.0819 and 0.101% at tt, ss_cold and ff_hot) and the planted missing-via fault all passed (SIGNOFF PASS), with osc_core at 79,835 um2. The two configurations run at once. The CI run of commit 257dcde, whose circuit is that of 3c47c29 with the longest new benches started first, gave every figure above again and took 43.9 minutes on 8 cores, about 331 CPU minutes, against the 30 minutes that CI aims at (the run of 3c47c29 took 59 minutes). The benches of the 1 kOhm and 33 MOhm rows at the other bias took about 94 of those CPU minutes, and the other benches about 299 against 182 in the CI run of commit a11a0aa. The shorted-sensor bench of a11a0aa's design, rerun beside this design's on the same machine, took as long (11.8 and 11.2 minutes at tt), so that difference lies with the machine rather than the circuit. The design notes (Schematic beside extracted) compare every row on the schematic and the drawn core for the design before the NMOS mirror was made less dense. Rows that are missed stand in `signoff/pending` with their reasons.
 
 ## Quick start
 
