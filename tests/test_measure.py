@@ -64,6 +64,12 @@ def test_stable_period_fails_when_periods_disagree():
         measure.stable_period(edges, 0.0)
 
 
+def test_stable_period_holds_its_tolerance_of_five_in_ten_thousand():
+    # 0.03% apart passes, 0.07% apart fails
+    measure.stable_period(np.array([0.0, 20e-6, 40.006e-6]), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stable_period(np.array([0.0, 20e-6, 40.014e-6]), 0.0)
+
 def test_stable_period_fails_with_too_few_edges():
     with pytest.raises(measure.MeasureError):
         measure.stable_period(np.array([60e-6, 80e-6]), 55e-6)
@@ -254,6 +260,19 @@ def test_main_fails_on_missing_waveform(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "nonsense"]) == 2
 
 
+def write_uneven_duty(path, falls, vdd=1.8, edge=2e-9):
+    """Falling edges at the given times; rising edges alternate between 40% and 60% of the period
+    after each fall, so only the falling edges are evenly spaced."""
+    period = falls[1] - falls[0]
+    corners_t, corners_v = [0.0], [vdd]
+    for index, fall in enumerate(falls):
+        rise = fall + period * (0.4 if index % 2 else 0.6)
+        corners_t += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
+        corners_v += [vdd, 0.0, 0.0, vdd]
+    time = np.sort(np.concatenate([np.linspace(0.0, falls[-1], 20000), corners_t[1:]]))
+    write_wave(path, [time, np.interp(time, corners_t, corners_v)])
+
+
 RANGE_FULL_BIAS = {"r1k_500mv": 0.21e-6, "r100k": 20e-6, "r1m": 200e-6}
 
 
@@ -293,18 +312,8 @@ def test_post_range_full_bias_fails_on_a_missing_run(tmp_path):
 
 
 def test_post_range_full_bias_times_falling_edges(tmp_path, capsys):
-    # rising edges alternate between 40% and 60% of the period after each fall,
-    # so only the falling edges are evenly spaced
     write_range_full_bias(tmp_path)
-    period, edge = 0.21e-6, 2e-9
-    falls = period * np.arange(1, 250)
-    corners_t, corners_v = [0.0], [1.8]
-    for index, fall in enumerate(falls):
-        rise = fall + period * (0.4 if index % 2 else 0.6)
-        corners_t += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
-        corners_v += [1.8, 0.0, 0.0, 1.8]
-    time = np.arange(0.0, falls[-1], 1e-9)
-    write_wave(tmp_path / "r1k_500mv.txt", [time, np.interp(time, corners_t, corners_v)])
+    write_uneven_duty(tmp_path / "r1k_500mv.txt", 0.21e-6 * np.arange(1, 250))
     measure.post_range_full_bias(tmp_path, 1.8, 35e-6)
     assert "error_1k_pct = 5.0000" in capsys.readouterr().out
 
@@ -332,16 +341,7 @@ def test_post_range_low_bias_fails_on_a_missing_run(tmp_path):
 
 
 def test_post_range_low_bias_times_falling_edges(tmp_path, capsys):
-    # rising edges alternate between 40% and 60% of the period after each fall
     write_range_low_bias(tmp_path, 66e-3)
-    period, edge = 66e-3 * 0.84, 2e-9
-    falls = 40e-3 + period * np.arange(5)
-    corners_t, corners_v = [0.0], [1.8]
-    for index, fall in enumerate(falls):
-        rise = fall + period * (0.4 if index % 2 else 0.6)
-        corners_t += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
-        corners_v += [1.8, 0.0, 0.0, 1.8]
-    time = np.sort(np.concatenate([np.linspace(0.0, falls[-1], 20000), corners_t[1:]]))
-    write_wave(tmp_path / "r33m_50mv.txt", [time, np.interp(time, corners_t, corners_v)])
+    write_uneven_duty(tmp_path / "r33m_50mv.txt", 40e-3 + 66e-3 * 0.84 * np.arange(5))
     measure.post_range_low_bias(tmp_path, 1.8, 35e-6)
     assert "error_33m_pct = 16.0000" in capsys.readouterr().out
